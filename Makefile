@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+RUNS := $(filter-out $(LIMITS),$(CONFIGS))
+
+.PHONY: all rtl cells logic test signoff clean
+
+all: rtl cells
+
+rtl: build/rtl/sequencer.vvp
+
+cells: build/rtl/sequencer_cells.spice
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/sequencer_cells.v: rtl/sequencer.sv
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top sequencer -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	  tee -o build/rtl/synth_stat.txt stat -liberty $(LIBERTY); write_verilog -noattr $@"
+
+build/rtl/sequencer_cells.spice: build/rtl/sequencer_cells.v scripts/cells_to_spice.py
+	$(PYTHON) scripts/cells_to_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice sequencer $@
+
+logic:
+	bash scripts/logic_bench.sh
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+import cmath
+import math
+import os
+import sys
+
+LOOPS = ("preamp", "integrator", "shaper", "buffer", "servo", "track")
+
+
+class MarginError(Exception):
+    pass
+
+
+def load(path, parts):
+    """Rows of frequency and complex values from an ngspice wrdata file with a header line."""
+    if not os.path.isfile(path):
+        raise MarginError(f"no loop gain file {path}")
+    rows = []
+    with open(path) as handle:
+        handle.readline()
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 1 + 2 * parts:
+                raise MarginError(f"{path}:{number}: {len(fields)} fields, expected {1 + 2 * parts}")
+            try:
+                numbers = [float(field) for field in fields]
+            except ValueError:
+                raise MarginError(f"{path}:{number}: not a number") from None
+            values = [complex(numbers[1 + 2 * part], numbers[2 + 2 * part]) for part in range(parts)]
+            rows.append((numbers[0], values))
+    if len(rows) < 2:
+        raise MarginError(f"{path}: no samples")
+    return rows
+
+
+def loop_gain(voltage_rows, current_rows):
+    """Loop gain from a voltage and a current injection at one break (Tian's method)."""
+    if len(voltage_rows) != len(current_rows):
+        raise MarginError("the two injections have different sweeps")
+    rows = []
+    for (frequency, (returned, injected)), (other, (forward,)) in zip(voltage_rows, current_rows):
+        if not math.isclose(frequency, other, rel_tol=1e-6):
+            raise MarginError("the two injections have different sweeps")
+        if injected == 0 or forward + 1 == 0:
+            raise MarginError(f"degenerate injection at {frequency:g} Hz")
+        voltage_ratio = -returned / injected
+        current_ratio = -forward / (forward + 1)
+        rows.append((frequency, (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)))
+    return rows
+
+
+def phase_margin(rows):
+    """Least phase left where the loop gain falls through one.
+
+    A loop inside the baseline servo's band has little gain at the lowest frequencies and
+    rises through one first, so every falling crossing is judged.
+    """
+    frequencies = [frequency for frequency, _ in rows]
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MarginError("frequencies do not rise")
+    phases = [math.degrees(cmath.phase(gain)) for _, gain in rows]
+    # a loop that starts near 180 degrees feeds back positively, so count it from -180
+    unwrapped = [phases[0] - 360 if phases[0] > 90 else phases[0]]
+    for phase in phases[1:]:
+        step = phase - unwrapped[-1]
+        step -= 360 * round(step / 360)
+        unwrapped.append(unwrapped[-1] + step)
+    margins = []
+    for index in range(1, len(rows)):
+        low, high = abs(rows[index - 1][1]), abs(rows[index][1])
+        if low > 1 >= high:
+            share = math.log(low) / (math.log(low) - math.log(high))
+            margins.append(180 + unwrapped[index - 1] + share * (unwrapped[index] - unwrapped[index - 1]))
+    if not margins:
+        raise MarginError("loop gain never falls through one")
+    return min(margins)
+
+
+def main(arguments):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    margins = {}
+    try:
+        for loop in LOOPS:
+            voltage = load(os.path.join(folder, f"loop_voltage_{loop}"), 2)
+            current = load(os.path.join(folder, f"loop_current_{loop}"), 1)
+            margins[loop] = phase_margin(loop_gain(voltage, current))
+    except MarginError as error:
+        print(f"margin: {error}", file=sys.stderr)
+        return 1
+    for loop, value in margins.items():
+        print(f"pm_{loop}_deg = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

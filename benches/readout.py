@@ -1,0 +1,303 @@
+import math
+import os
+import sys
+
+NOMINAL_GAIN = 0.25e12          # V/C at the held output
+EVENT_THRESHOLD = 0.5e-6        # A of detector current that marks an event
+EVENT_WINDOW = 1.5e-6           # s of detector current integrated for each event
+READ_WINDOW = 1.0e-6            # s from an event to the read that holds it
+READ_DELAY = 300e-9             # s from a valid toggle to the sampled output
+PEAK_WINDOW = 1.0e-6            # s after an event searched for the shaper peak
+PEAK_CENTRE = 280e-9            # s, middle of the peaking-time limits
+HOLD_BEFORE_VALID = 120e-9      # s from the input-side switch opening to valid
+FULL_SCALE = (2e-12, 20e-12)    # C, by range
+
+WAVE_COLUMNS = ("time", "idet", "range", "rst_n", "shaper", "out", "valid", "selected")
+
+
+class ReadoutError(Exception):
+    pass
+
+
+def load(path, columns=WAVE_COLUMNS):
+    if not os.path.isfile(path):
+        raise ReadoutError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        missing = [name for name in columns if name not in header]
+        if missing:
+            raise ReadoutError(f"{path}: missing columns {' '.join(missing)}")
+        data = {name: [] for name in header}
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise ReadoutError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise ReadoutError(f"{path}:{number}: not a number") from None
+            for name, value in zip(header, values):
+                data[name].append(value)
+    if len(data["time"]) < 2:
+        raise ReadoutError(f"{path}: no samples")
+    time = data["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise ReadoutError(f"{path}: time runs backwards")
+    return data
+
+
+def interpolate(time, values, at):
+    if at <= time[0]:
+        return values[0]
+    if at >= time[-1]:
+        return values[-1]
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span == 0:
+        return values[high]
+    share = (at - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(time, values, level, rising=None):
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        up = before < 0 <= after
+        down = before >= 0 > after
+        if (up and rising is not False) or (down and rising is not True):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def integrate(time, values, start, stop):
+    total = 0.0
+    for index in range(1, len(time)):
+        low, high = time[index - 1], time[index]
+        if high <= start or low >= stop:
+            continue
+        left, right = max(low, start), min(high, stop)
+        total += 0.5 * (interpolate(time, values, left) + interpolate(time, values, right)) * (right - left)
+    return total
+
+
+def logic_level(data):
+    level = 0.5 * max(data["rst_n"])
+    if level <= 0:
+        raise ReadoutError("rst_n never rises")
+    return level
+
+
+def events(data):
+    time, current = data["time"], data["idet"]
+    found = []
+    for onset in crossings(time, current, EVENT_THRESHOLD, rising=True):
+        if found and onset < found[-1]["start"] + EVENT_WINDOW:
+            continue
+        charge = integrate(time, current, onset - 5e-9, onset + EVENT_WINDOW)
+        selected_range = 0
+        if "range" in data:
+            selected_range = 1 if interpolate(time, data["range"], onset) > logic_level(data) else 0
+        found.append({"start": onset, "charge": charge, "range": selected_range})
+    return found
+
+
+def reads(data):
+    time = data["time"]
+    level = logic_level(data)
+    toggles = crossings(time, data["valid"], level)
+    found = []
+    for number, toggle in enumerate(toggles):
+        sample = toggle + READ_DELAY
+        if number + 1 < len(toggles):
+            sample = min(sample, 0.5 * (toggle + toggles[number + 1]))
+        found.append({
+            "time": toggle,
+            "capacitor": 1 if interpolate(time, data["selected"], sample) > level else 0,
+            "level": interpolate(time, data["out"], sample),
+        })
+    return found
+
+
+def amplitudes(data):
+    """Held amplitude of each event against its own capacitor's last baseline after reset."""
+    time = data["time"]
+    resets = crossings(time, data["rst_n"], logic_level(data), rising=True)
+    if not resets:
+        raise ReadoutError("rst_n never rises")
+    all_events, all_reads = events(data), reads(data)
+    if not all_events:
+        raise ReadoutError("no detector events")
+    results = []
+    for number, start in enumerate(resets):
+        stop = resets[number + 1] if number + 1 < len(resets) else math.inf
+        segment_events = [event for event in all_events if start <= event["start"] < stop]
+        segment_reads = [read for read in all_reads if start <= read["time"] < stop]
+        if not segment_events:
+            continue
+        first = segment_events[0]["start"]
+        baseline = {}
+        for read in segment_reads:
+            if read["time"] < first:
+                baseline[read["capacitor"]] = read["level"]
+        for event in segment_events:
+            held = [read for read in segment_reads
+                    if event["start"] < read["time"] <= event["start"] + READ_WINDOW]
+            result = dict(event, held=None, amplitude=None, capacitor=None)
+            if held and held[0]["capacitor"] in baseline:
+                result["held"] = held[0]["level"]
+                result["capacitor"] = held[0]["capacitor"]
+                result["amplitude"] = held[0]["level"] - baseline[held[0]["capacitor"]]
+            results.append(result)
+    return results
+
+
+def peak_time(data, start):
+    time, shaper = data["time"], data["shaper"]
+    best_time, best_value = None, -math.inf
+    for moment, value in zip(time, shaper):
+        if start <= moment <= start + PEAK_WINDOW and value > best_value:
+            best_time, best_value = moment, value
+    if best_time is None:
+        raise ReadoutError("no shaper samples after an event")
+    return best_time - start
+
+
+def fit(points):
+    count = len(points)
+    if count < 2:
+        raise ReadoutError("a line needs two points")
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise ReadoutError("all charges equal")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def nonlinearity_pct(points, full_scale):
+    slope, offset = fit(points)
+    span = slope * full_scale
+    if span <= 0:
+        return 100.0
+    return 100 * max(abs(y - (slope * x + offset)) for x, y in points) / span
+
+
+def worst_peak_ns(data, chosen):
+    times = [peak_time(data, event["start"]) for event in chosen]
+    return 1e9 * max(times, key=lambda value: abs(value - PEAK_CENTRE))
+
+
+def by_range(results, number):
+    chosen = [result for result in results if result["range"] == number]
+    if not chosen:
+        raise ReadoutError(f"no events in range {number}")
+    return chosen
+
+
+def points(chosen):
+    return [(event["charge"], event["amplitude"] or 0.0) for event in chosen]
+
+
+def transfer(data):
+    results = amplitudes(data)
+    low, high = by_range(results, 0), by_range(results, 1)
+    slope, _ = fit(points(low))
+    return {
+        "gain_2pc_mv_per_pc": slope * 1e3 / 1e12,
+        "inl_2pc_pct": nonlinearity_pct(points(low), FULL_SCALE[0]),
+        "inl_20pc_pct": nonlinearity_pct(points(high), FULL_SCALE[1]),
+        "peak_2pc_ns": worst_peak_ns(data, low),
+        "peak_20pc_ns": worst_peak_ns(data, high),
+    }
+
+
+def two_point_slope(chosen):
+    ordered = sorted(points(chosen))
+    (q_low, a_low), (q_high, a_high) = ordered[0], ordered[-1]
+    if q_high == q_low:
+        raise ReadoutError("two equal charges")
+    return (a_high - a_low) / (q_high - q_low)
+
+
+def ratio(data):
+    results = amplitudes(data)
+    low = two_point_slope(by_range(results, 0))
+    if low == 0:
+        raise ReadoutError("no gain in the 2 pC range")
+    return {"ratio_20pc": two_point_slope(by_range(results, 1)) / low}
+
+
+def channel(data):
+    errors = []
+    for result in amplitudes(data):
+        if result["amplitude"] is None:
+            errors.append(100.0)
+        else:
+            gain = result["amplitude"] / result["charge"]
+            errors.append(100 * abs(gain - NOMINAL_GAIN) / NOMINAL_GAIN)
+    return {"held_error_pct": max(errors)}
+
+
+def droop(data):
+    results = amplitudes(data)
+    held = [read for read in reads(data) if read["time"] > results[-1]["start"]]
+    if not held:
+        raise ReadoutError("the event was never held")
+    hold = held[0]["time"] - HOLD_BEFORE_VALID
+    early = interpolate(data["time"], data["out"], hold + 0.5e-6)
+    late = interpolate(data["time"], data["out"], hold + 10.5e-6)
+    if data["time"][-1] < hold + 10.5e-6:
+        raise ReadoutError("the run ends before the late sample")
+    return {"droop_mv": 1e3 * abs(late - early)}
+
+
+def power(data):
+    found = events(data)
+    if len(found) != 1:
+        raise ReadoutError(f"{len(found)} events, expected one")
+    start = found[0]["start"] - 1e-6
+    stop = start + 5e-6
+    if data["time"][-1] < stop:
+        raise ReadoutError("the run ends inside the power window")
+    product = [voltage * current for voltage, current in zip(data["supply_v"], data["supply_i"])]
+    return {"analog_supply_mw": 1e3 * integrate(data["time"], product, start, stop) / (stop - start)}
+
+
+BENCHES = {
+    "transfer": (transfer, WAVE_COLUMNS),
+    "ratio": (ratio, WAVE_COLUMNS),
+    "channel": (channel, WAVE_COLUMNS),
+    "droop": (droop, WAVE_COLUMNS),
+    "power": (power, ("time", "idet", "rst_n", "supply_v", "supply_i")),
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: readout.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    measure, columns = BENCHES[arguments[0]]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure(load(os.path.join(folder, "waves.txt"), columns))
+    except ReadoutError as error:
+        print(f"readout: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,201 @@
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int PEAK_COUNT    = 8,
+    parameter int SETTLE_CYCLES = 250,
+    parameter int GAP_CYCLES    = 16,
+    parameter int QUIET_DELAY   = 50,
+    parameter int STUCK_CYCLES  = 250
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic hit,
+    output logic ta_v,
+    output logic ta_i,
+    output logic ra,
+    output logic tb_v,
+    output logic tb_i,
+    output logic rb,
+    output logic park,
+    output logic quiet,
+    output logic fast,
+    output logic valid,
+    output logic selected
+);
+
+    typedef enum logic [2:0] {
+        SETTLE,
+        GAP,
+        SWAP,
+        IDLE,
+        COUNT,
+        WAIT_LOW
+    } state_t;
+
+    // swap steps, one clock apart, so every break leads its make
+    localparam logic [7:0] STEP_TRACK_V = 8'd0;
+    localparam logic [7:0] STEP_TRACK_I = 8'd1;
+    localparam logic [7:0] STEP_UNREAD  = 8'd2;
+    localparam logic [7:0] STEP_PARK    = 8'd3;
+    localparam logic [7:0] STEP_UNPARK  = 8'd4;
+    localparam logic [7:0] STEP_READ    = 8'd5;
+    localparam logic [7:0] STEP_VALID   = 8'd7;
+
+    state_t     state;
+    logic [7:0] timer;
+    logic       hit_meta, hit_sync, hit_last;
+    logic       target;
+    logic       baseline;
+    logic       baselines_left;
+    logic       disturbed;
+
+    wire hit_rise = hit_sync & ~hit_last;
+
+    // hit synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hit_meta <= 1'b0;
+            hit_sync <= 1'b0;
+            hit_last <= 1'b0;
+        end else begin
+            hit_meta <= hit;
+            hit_sync <= hit_meta;
+            hit_last <= hit_sync;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= SETTLE;
+            timer          <= 8'd0;
+            target         <= 1'b0;
+            baseline       <= 1'b0;
+            baselines_left <= 1'b0;
+            disturbed      <= 1'b0;
+            ta_v           <= 1'b1;
+            ta_i           <= 1'b1;
+            ra             <= 1'b0;
+            tb_v           <= 1'b0;
+            tb_i           <= 1'b0;
+            rb             <= 1'b0;
+            park           <= 1'b1;
+            quiet          <= 1'b0;
+            fast           <= 1'b1;
+            valid          <= 1'b0;
+            selected       <= 1'b0;
+        end else begin
+            case (state)
+
+                // servo in fast mode until the input has been quiet long enough
+                SETTLE: begin
+                    fast  <= 1'b1;
+                    quiet <= 1'b0;
+                    if (hit_sync) begin
+                        timer <= 8'd0;
+                    end else if (timer == 8'(SETTLE_CYCLES - 1)) begin
+                        timer          <= 8'd0;
+                        fast           <= 1'b0;
+                        baselines_left <= 1'b1;
+                        state          <= GAP;
+                    end else begin
+                        timer <= timer + 8'd1;
+                    end
+                end
+
+                // empty holds, one on each capacitor
+                GAP: begin
+                    if (hit_sync) begin
+                        timer <= 8'd0;
+                        state <= SETTLE;
+                    end else if (timer == 8'(GAP_CYCLES - 1)) begin
+                        timer     <= 8'd0;
+                        target    <= ~ta_i;
+                        baseline  <= 1'b1;
+                        disturbed <= 1'b0;
+                        state     <= SWAP;
+                    end else begin
+                        timer <= timer + 8'd1;
+                    end
+                end
+
+                IDLE: begin
+                    if (hit_rise) begin
+                        timer <= 8'd0;
+                        quiet <= 1'b0;
+                        state <= COUNT;
+                    end else if (timer == 8'(QUIET_DELAY - 1)) begin
+                        quiet <= 1'b1;
+                    end else begin
+                        timer <= timer + 8'd1;
+                    end
+                end
+
+                // hits are ignored from here until the swap is over
+                COUNT: begin
+                    if (timer == 8'(PEAK_COUNT - 1)) begin
+                        timer    <= 8'd0;
+                        target   <= ~ta_i;
+                        baseline <= 1'b0;
+                        state    <= SWAP;
+                    end else begin
+                        timer <= timer + 8'd1;
+                    end
+                end
+
+                SWAP: begin
+                    if (hit_sync) disturbed <= 1'b1;
+                    timer <= timer + 8'd1;
+                    case (timer)
+                        STEP_TRACK_V: if (target) tb_v <= 1'b0; else ta_v <= 1'b0;
+                        STEP_TRACK_I: if (target) tb_i <= 1'b0; else ta_i <= 1'b0;
+                        STEP_UNREAD:  if (target) ra <= 1'b0; else rb <= 1'b0;
+                        STEP_PARK: begin
+                            park <= 1'b1;
+                            if (target) begin
+                                ta_v <= 1'b1;
+                                ta_i <= 1'b1;
+                            end else begin
+                                tb_v <= 1'b1;
+                                tb_i <= 1'b1;
+                            end
+                        end
+                        STEP_UNPARK:  park <= 1'b0;
+                        STEP_READ:    if (target) rb <= 1'b1; else ra <= 1'b1;
+                        STEP_VALID: begin
+                            valid    <= ~valid;
+                            selected <= target;
+                            timer    <= 8'd0;
+                            if (!baseline) begin
+                                state <= WAIT_LOW;
+                            end else if (disturbed || hit_sync) begin
+                                state <= SETTLE;
+                            end else if (baselines_left) begin
+                                baselines_left <= 1'b0;
+                                state          <= GAP;
+                            end else begin
+                                timer <= 8'(QUIET_DELAY - 1);
+                                state <= IDLE;
+                            end
+                        end
+                        default: ;
+                    endcase
+                end
+
+                // a hit stuck high lets the servo run again after a while
+                WAIT_LOW: begin
+                    if (!hit_sync) begin
+                        timer <= 8'd0;
+                        state <= IDLE;
+                    end else if (timer == 8'(STUCK_CYCLES - 1)) begin
+                        quiet <= 1'b1;
+                    end else begin
+                        timer <= timer + 8'd1;
+                    end
+                end
+
+                default: state <= SETTLE;
+            endcase
+        end
+    end
+
+endmodule

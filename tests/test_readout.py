@@ -1,0 +1,221 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import readout  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.2
+STEP = 1e-9
+
+
+def exponential(start, charge, now):
+    if now < start:
+        return 0.0
+    return charge / 40e-9 * math.exp(-(now - start) / 40e-9)
+
+
+class Waves:
+    """A channel run drawn by hand: reset, two baselines, then one read per event."""
+
+    def __init__(self, resets=(0.0,), stop=30e-6):
+        self.resets = resets
+        self.stop = stop
+        self.events = []          # (start, charge, range)
+        self.toggles = []         # (time, capacitor, level)
+        self.peaks = {}           # start -> peak delay
+        self.drift = 0.0          # V/s on the output after the last toggle
+
+    def baseline(self, time, capacitor, level):
+        self.toggles.append((time, capacitor, level))
+
+    def event(self, start, charge, amplitude, capacitor, baseline, range_=0, peak=280e-9):
+        self.events.append((start, charge, range_))
+        self.peaks[start] = peak
+        if amplitude is not None:
+            self.toggles.append((start + 0.4e-6, capacitor, baseline + amplitude))
+
+    def rows(self):
+        toggles = sorted(self.toggles)
+        grid = {step * 20e-9 for step in range(int(self.stop / 20e-9) + 1)}
+        for start, _, _ in self.events:
+            grid.add(start - 1e-12)
+            grid.update(start + step * STEP for step in range(-50, 2000))
+        for time in sorted(grid):
+            active = [reset for reset in self.resets if reset <= time]
+            rst_n = VDD if active and time >= active[-1] + 5e-6 else 0.0
+            current = sum(exponential(start, charge, time) for start, charge, _ in self.events)
+            range_ = 0.0
+            for start, _, number in self.events:
+                if start - 1e-6 <= time:
+                    range_ = VDD * number
+            shaper = 0.3
+            for start, peak in self.peaks.items():
+                if time >= start:
+                    x = (time - start) / peak
+                    shaper += 0.2 * x * math.exp(1 - x)
+            passed = [toggle for toggle in toggles if toggle[0] <= time]
+            valid = VDD * (len(passed) % 2)
+            selected = VDD * passed[-1][1] if passed else 0.0
+            out = passed[-1][2] if passed else 0.3
+            if passed and passed[-1] is toggles[-1]:
+                out += self.drift * (time - passed[-1][0])
+            yield (time, current, range_, rst_n, shaper, out, valid, selected)
+
+    def write(self, folder):
+        path = os.path.join(folder, "waves.txt")
+        with open(path, "w") as handle:
+            handle.write(" ".join(readout.WAVE_COLUMNS) + "\n")
+            for row in self.rows():
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        return readout.load(path)
+
+
+def burst(gain, errors=(0, 0, 0), peak=280e-9):
+    waves = Waves(stop=19e-6)
+    waves.baseline(10.4e-6, 0, 0.300)
+    waves.baseline(10.8e-6, 1, 0.320)
+    for number, (charge, error) in enumerate(zip((1e-12, 0.5e-12, 1.5e-12), errors)):
+        capacitor = number % 2
+        waves.event(12e-6 + 2e-6 * number, charge, gain * charge + error, capacitor,
+                    (0.300, 0.320)[capacitor], peak=peak)
+    return waves
+
+
+def test_charge_and_start_of_each_event(tmp_path):
+    data = burst(0.25e12).write(tmp_path)
+    found = readout.events(data)
+    assert [round(event["charge"] * 1e15) for event in found] == [1000, 500, 1500]
+    assert found[0]["start"] == pytest.approx(12e-6, abs=2e-9)
+
+
+def test_amplitude_against_own_baseline(tmp_path):
+    data = burst(0.25e12).write(tmp_path)
+    amplitudes = [result["amplitude"] for result in readout.amplitudes(data)]
+    assert amplitudes == pytest.approx([0.25, 0.125, 0.375], abs=2e-3)
+
+
+def test_held_error_known_answer(tmp_path):
+    assert readout.channel(burst(0.25e12).write(tmp_path))["held_error_pct"] < 0.5
+    assert readout.channel(burst(0.125e12).write(tmp_path))["held_error_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_held_error_picks_worst_in_either_order(tmp_path):
+    first = readout.channel(burst(0.25e12, errors=(0.025, -0.005, 0)).write(tmp_path))
+    second = readout.channel(burst(0.25e12, errors=(-0.005, 0, 0.0375)).write(tmp_path))
+    assert first["held_error_pct"] == pytest.approx(10, abs=0.5)
+    assert second["held_error_pct"] == pytest.approx(10, abs=0.5)
+
+
+def test_sign_of_amplitude_is_kept(tmp_path):
+    data = burst(-0.25e12).write(tmp_path)
+    amplitudes = [result["amplitude"] for result in readout.amplitudes(data)]
+    assert all(amplitude < 0 for amplitude in amplitudes)
+    assert readout.channel(data)["held_error_pct"] == pytest.approx(200, abs=1)
+
+
+def test_missing_read_counts_as_full_error(tmp_path):
+    waves = burst(0.25e12)
+    waves.toggles = [toggle for toggle in waves.toggles if toggle[0] < 15e-6]
+    assert readout.channel(waves.write(tmp_path))["held_error_pct"] == 100
+
+
+def transfer_waves(gain_low, gain_high, bend=0.0, peaks=(280e-9, 280e-9)):
+    waves = Waves(resets=(0.0, 40e-6), stop=80e-6)
+    waves.baseline(10.4e-6, 0, 0.300)
+    waves.baseline(10.8e-6, 1, 0.310)
+    for number, share in enumerate((0.05, 0.1, 0.25, 0.5, 0.75, 1.0)):
+        capacitor = number % 2
+        charge = 2e-12 * share
+        error = bend if share == 0.5 else 0.0
+        waves.event(12e-6 + 4e-6 * number, charge, gain_low * charge + error, capacitor,
+                    (0.300, 0.310)[capacitor], peak=peaks[number % 2])
+    waves.baseline(50.4e-6, 0, 0.305)
+    waves.baseline(50.8e-6, 1, 0.315)
+    for number, share in enumerate((0.05, 0.1, 0.25, 0.5, 0.75, 1.0)):
+        capacitor = number % 2
+        charge = 20e-12 * share
+        waves.event(52e-6 + 4e-6 * number, charge, gain_high * charge, capacitor,
+                    (0.305, 0.315)[capacitor], range_=1)
+    return waves
+
+
+def test_transfer_known_answer(tmp_path):
+    figures = readout.transfer(transfer_waves(0.25e12, 0.025e12).write(tmp_path))
+    assert figures["gain_2pc_mv_per_pc"] == pytest.approx(250, rel=0.01)
+    assert figures["inl_2pc_pct"] < 0.3
+    assert figures["inl_20pc_pct"] < 0.3
+    assert figures["peak_2pc_ns"] == pytest.approx(280, abs=3)
+
+
+def test_transfer_gain_halved(tmp_path):
+    figures = readout.transfer(transfer_waves(0.125e12, 0.025e12).write(tmp_path))
+    assert figures["gain_2pc_mv_per_pc"] == pytest.approx(125, rel=0.01)
+
+
+def test_nonlinearity_of_a_bent_point(tmp_path):
+    figures = readout.transfer(transfer_waves(0.25e12, 0.025e12, bend=0.02).write(tmp_path))
+    # a 20 mV bump at mid-scale on a 500 mV span, less what the fit absorbs
+    assert 2.5 < figures["inl_2pc_pct"] < 4.0
+
+
+def test_worst_peak_in_either_order(tmp_path):
+    early_first = readout.transfer(transfer_waves(0.25e12, 0.025e12, peaks=(230e-9, 300e-9)).write(tmp_path))
+    late_first = readout.transfer(transfer_waves(0.25e12, 0.025e12, peaks=(300e-9, 230e-9)).write(tmp_path))
+    assert early_first["peak_2pc_ns"] == pytest.approx(230, abs=3)
+    assert late_first["peak_2pc_ns"] == pytest.approx(230, abs=3)
+
+
+def test_ratio_known_answer(tmp_path):
+    figures = readout.ratio(transfer_waves(0.25e12, 0.025e12).write(tmp_path))
+    assert figures["ratio_20pc"] == pytest.approx(0.1, rel=0.01)
+    figures = readout.ratio(transfer_waves(0.25e12, 0.05e12).write(tmp_path))
+    assert figures["ratio_20pc"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_droop_known_answer(tmp_path):
+    waves = Waves(stop=24e-6)
+    waves.baseline(10.4e-6, 0, 0.300)
+    waves.baseline(10.8e-6, 1, 0.320)
+    waves.event(12e-6, 2e-12, 0.5, 0, 0.300)
+    waves.drift = -1e3          # 1 mV/us
+    assert readout.droop(waves.write(tmp_path))["droop_mv"] == pytest.approx(10, abs=0.2)
+
+
+def test_power_known_answer(tmp_path):
+    path = tmp_path / "waves.txt"
+    rows = ["time idet rst_n supply_v supply_i"]
+    for step in range(0, 2001):
+        time = step * 10e-9
+        current = exponential(12e-6, 2e-12, time)
+        rows.append(f"{time:.9e} {current:.9e} 1.2 1.2 {1e-3 if time < 14e-6 else 2e-3}")
+    path.write_text("\n".join(rows) + "\n")
+    data = readout.load(str(path), ("time", "idet", "rst_n", "supply_v", "supply_i"))
+    # 3 us at 1.2 mW and 2 us at 2.4 mW
+    assert readout.power(data)["analog_supply_mw"] == pytest.approx(1.68, rel=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(readout.ReadoutError):
+        readout.load(str(tmp_path / "waves.txt"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(readout.ReadoutError):
+        readout.load(os.path.join(CASES, "garbled_waves.txt"))
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time idet range\n0 0 0\n1e-9 0 0\n")
+    with pytest.raises(readout.ReadoutError):
+        readout.load(str(path))
+
+
+def test_command_fails_without_waves(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert readout.main(["channel"]) == 1
+    assert readout.main(["nothing"]) == 2
