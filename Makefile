@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl cells logic test signoff clean
+.PHONY: all rtl cells logic test channel power-cells signoff clean
 
 all: rtl cells
 
@@ -30,11 +30,20 @@ build/rtl/sequencer_cells.spice: build/rtl/sequencer_cells.v scripts/cells_to_sp
 logic:
 	bash scripts/logic_bench.sh
 
-test:
+test: rtl
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
+
+channel: rtl
+	signoff sim signoff/channel.toml channel --corner typical
+	SIGNOFF_DIR=build/signoff/channel.sim.channel/spec/channel/typical $(PYTHON) benches/readout.py levels
 
 signoff: all
 	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
+
+# several hours of one core: the logic as transistor cells is too slow for ci
+power-cells: cells
+	signoff sim sweeps/power.toml power_cells --corner typical
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ ievent3 det_current 0 exp(0 {1.5p/tdet} 16u 0.23n 16.0005u 40n)
 
 .control
 set num_threads=1
-save i(vdetector) range rst_n out valid selected vbl xchannel.so xchannel.io xchannel.xcore.vri
+save i(vdetector) range rst_n out valid selected vbl xchannel.so xchannel.io xchannel.xcore.vri xchannel.park xchannel.ra xchannel.rb
 tran 10n 17.5u uic
 let shaper_error = 1000*(v(xchannel.so)-v(vbl))
 let integrator_error = 1000*(v(xchannel.io)-v(xchannel.xcore.vri))
@@ -25,6 +25,9 @@ let idet = i(vdetector)
 let shaper = v(xchannel.so)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt idet range rst_n shaper out valid selected
+let park = v(xchannel.park)
+let ra = v(xchannel.ra)
+let rb = v(xchannel.rb)
+wrdata waves.txt idet range rst_n shaper out valid selected park ra rb
 .endc
 .end

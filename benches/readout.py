@@ -238,6 +238,21 @@ def ratio(data):
     return {"ratio_20pc": two_point_slope(by_range(results, 1)) / low}
 
 
+def open_loop_mv(data):
+    """Largest move of the output, out of reset, while neither park nor a capacitor closes the buffer."""
+    level = logic_level(data)
+    largest, start_level = 0.0, None
+    for index, value in enumerate(data["out"]):
+        running = data["rst_n"][index] > level
+        closed = max(data["park"][index], data["ra"][index], data["rb"][index]) > level
+        if running and not closed:
+            start_level = value if start_level is None else start_level
+            largest = max(largest, abs(value - start_level))
+        else:
+            start_level = None
+    return 1e3 * largest
+
+
 def channel(data):
     errors = []
     for result in amplitudes(data):
@@ -246,7 +261,7 @@ def channel(data):
         else:
             gain = result["amplitude"] / result["charge"]
             errors.append(100 * abs(gain - NOMINAL_GAIN) / NOMINAL_GAIN)
-    return {"held_error_pct": max(errors)}
+    return {"held_error_pct": max(errors), "open_loop_mv": open_loop_mv(data)}
 
 
 def droop(data):
@@ -262,7 +277,7 @@ def droop(data):
     return {"droop_mv": 1e3 * abs(late - early)}
 
 
-def power(data):
+def power(data, figure="analog_supply_mw"):
     found = events(data)
     if len(found) != 1:
         raise ReadoutError(f"{len(found)} events, expected one")
@@ -271,19 +286,38 @@ def power(data):
     if data["time"][-1] < stop:
         raise ReadoutError("the run ends inside the power window")
     product = [voltage * current for voltage, current in zip(data["supply_v"], data["supply_i"])]
-    return {"analog_supply_mw": 1e3 * integrate(data["time"], product, start, stop) / (stop - start)}
+    return {figure: 1e3 * integrate(data["time"], product, start, stop) / (stop - start)}
 
 
 BENCHES = {
     "transfer": (transfer, WAVE_COLUMNS),
     "ratio": (ratio, WAVE_COLUMNS),
-    "channel": (channel, WAVE_COLUMNS),
+    "channel": (channel, WAVE_COLUMNS + ("park", "ra", "rb")),
     "droop": (droop, WAVE_COLUMNS),
     "power": (power, ("time", "idet", "rst_n", "supply_v", "supply_i")),
+    "power_cells": (lambda data: power(data, "supply_mw"), ("time", "idet", "rst_n", "supply_v", "supply_i")),
 }
 
 
+def levels(data):
+    """Every held level of a run, for reading by eye."""
+    lines = []
+    for read in reads(data):
+        lines.append(f"{read['time'] * 1e6:8.3f} us  capacitor {'AB'[read['capacitor']]}  held {read['level'] * 1e3:7.1f} mV")
+    for result in amplitudes(data):
+        amplitude = "not held" if result["amplitude"] is None else f"{result['amplitude'] * 1e3:7.1f} mV"
+        lines.append(f"event at {result['start'] * 1e6:7.3f} us  {result['charge'] * 1e12:6.3f} pC  {amplitude}")
+    return lines
+
+
 def main(arguments):
+    if arguments == ["levels"]:
+        try:
+            print("\n".join(levels(load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")))))
+        except ReadoutError as error:
+            print(f"readout: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         print(f"usage: readout.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2

@@ -5,7 +5,7 @@ INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", re.S | re.M)
 PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
 ASSIGN = re.compile(r"^\s*assign\s+(\S+)\s*=\s*(\S+)\s*;", re.M)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
-PORTS = re.compile(r"^\s*(input|output)\s+(\w+)\s*;", re.M)
+HEADER = re.compile(r"^\s*module\s+\w+\s*\((.*?)\)\s*;", re.S | re.M)
 
 
 def net_name(net):
@@ -29,7 +29,8 @@ def convert(verilog, kit_spice, top):
             name = alias[name]
         return name
 
-    ports = [name for _, name in PORTS.findall(verilog)]
+    header = HEADER.search(verilog)
+    ports = [net_name(port) for port in header.group(1).split(",")] if header else []
     if not ports:
         raise SystemExit("cells_to_spice: no ports in the netlist")
     lines = [f".subckt {top} {' '.join(ports)} vdd vss"]

@@ -18,7 +18,8 @@ xrd7 d6 d7 vss rppd w=0.5u l=58.2u $ reference degeneration, unit 7 of 9
 xrd8 d7 d8 vss rppd w=0.5u l=58.2u $ reference degeneration, unit 8 of 9
 xrd9 d8 sd vss rppd w=0.5u l=58.2u $ reference degeneration, unit 9 of 9
 xpd pref pref sd vdd sg13_lv_pmos w=5u l=4u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u $ 1.15 ua reference diode
-* fast mode adds a 9x copy of the reference diode, so pref settles in a fraction of a us
+* fast mode adds a 9x copy of the reference diode. the degenerated diode alone takes several us to pull pref and the
+* filter capacitor down from vdd after power-up.
 xrdf vdd sdf vss rppd w=0.5u l=58.2u $ one unit, 1/9 of the reference degeneration
 xpdf pdf pdf sdf vdd sg13_lv_pmos w=45u l=4u ng=9 ad=13.5p as=13.5p pd=90.6u ps=90.6u $ 9x the reference diode
 xmrf pdf gmrf vss vss sg13_lv_nmos w=29.7u l=4u ng=9 ad=8.91p as=8.91p pd=60u ps=60u $ 9x xmr1
@@ -49,7 +50,7 @@ xrn5 n4 vss vss rppd w=0.5u l=58.2u $ sink degeneration, unit 5 of 5
 * output resistance in this process and the servo offset would reach several mv.
 xpd2 pref2 pref2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ 1 ua tail reference
 xtn tail pref2 vdd vdd sg13_lv_pmos w=0.3u l=16u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ about 8 na normal tail, sets the slow time constant
-xtf ftail pref2 vdd vdd sg13_lv_pmos w=24u l=1u ng=6 ad=7.2p as=7.2p pd=48.6u ps=48.6u $ 6 ua fast tail, 6x the reference, sets the start-up slew
+xtf ftail pref2 vdd vdd sg13_lv_pmos w=36u l=1u ng=9 ad=10.8p as=10.8p pd=72.6u ps=72.6u $ 9 ua fast tail, 9x the reference, sets the start-up slew
 xsf tail fastb ftail vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ fast tail switch
 xp1 a1 sense tail vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ input pair, weak inversion in normal mode
 xp2 a2 vbl tail vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ matches xp1
@@ -70,27 +71,31 @@ xtgp out enb loop_out vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u
 xci loop_out vss cap_cmim w=141u l=141u $ integrating capacitor
 
 * power-up precharge
-* a supply ramp faster than about 3 us leaves porx high for about 1.5 us after the ramp, and loop_out is tied to a
-* 10x replica of the sink at full source current meanwhile. slower ramps skip it and fall back on fast-mode slewing.
-xcpor vdd porx cap_cmim w=36.8u l=36.8u $ 2 pf, with the 2 mohm below about 4 us
+* a fast supply ramp lifts porx through xcpor. for about 2 us after the ramp loop_out is tied to vrep, a scaled copy
+* of the sink near its settled gate voltage, and the integration switch is held open while the channel recovers.
+* slow ramps never trip it and rely on fast-mode slewing alone.
+xcpor vdd porx cap_cmim w=36.8u l=36.8u $ 2 pf, 4 us with xrpor
 xrpor porx vss vss rppd w=0.5u l=3880u $ 2 mohm
 xl11 porb porx vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
 xl12 porb porx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter
 xl13 pord porb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
 xl14 pord porb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter
-xpr rps pref2 vdd vdd sg13_lv_pmos w=68u l=1u ng=17 ad=20.4p as=20.4p pd=136.6u ps=136.6u $ 10x the settled sink current
+xpr rps pref2 vdd vdd sg13_lv_pmos w=68u l=1u ng=17 ad=20.4p as=20.4p pd=136.6u ps=136.6u $ puts vrep near the settled loop_out, trimmed at typical
 xprs rps porb vrep vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ replica enable
-xnr vrep vrep srn vss sg13_lv_nmos w=160u l=2u ng=20 ad=48p as=48p pd=320.6u ps=320.6u $ 10x xns
+xnr vrep vrep srn vss sg13_lv_nmos w=160u l=2u ng=20 ad=48p as=48p pd=320.6u ps=320.6u $ 10x xns, low impedance for 30 pf
 xrr1 srn vss vss rppd w=0.5u l=58.2u $ replica degeneration, 1 of 2 in parallel
 xrr2 srn vss vss rppd w=0.5u l=58.2u $ replica degeneration, 2 of 2 in parallel
 xpcn vrep pord loop_out vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ precharge switch
 xpcp vrep porb loop_out vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ precharge switch
 
 * shaper reference feed-forward
-xrff vdd fr vss rppd w=0.5u l=112.5u $ 58 kohm
-xcff fr ff cap_cmim w=112.5u l=112.5u $ 19 pf, with xrff matches the shaper vp filter
-xffn ff fastd corr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum size for low injection
-xffp ff fastb corr vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ minimum size for low injection
+* the shaper's vp filter settles with about 1 us after power-up and pulls sense down by four times its error, too
+* fast for this loop. xrff and xcff copy that filter, and its charging current goes into corr in fast mode.
+* ff floats in normal mode, so a supply change between resets comes back as a short charge step at the next reset.
+xrff vdd fr vss rppd w=0.5u l=99u $ 51 kohm
+xcff fr ff cap_cmim w=119u l=119u $ 21 pf, with xrff matches the shaper vp filter
+xffn ff fastd corr vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ on-resistance well below xrff at 1.08 v
+xffp ff fastb corr vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ on-resistance well below xrff at 1.08 v
 
 * switch drivers
 xl1 nq quiet vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ nor pull-up

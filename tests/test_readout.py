@@ -28,6 +28,7 @@ class Waves:
         self.toggles = []         # (time, capacitor, level)
         self.peaks = {}           # start -> peak delay
         self.drift = 0.0          # V/s on the output after the last toggle
+        self.open_slew = 0.0      # V/s on the output while the buffer is open loop
 
     def baseline(self, time, capacitor, level):
         self.toggles.append((time, capacitor, level))
@@ -44,6 +45,8 @@ class Waves:
         for start, _, _ in self.events:
             grid.add(start - 1e-12)
             grid.update(start + step * STEP for step in range(-50, 2000))
+        for toggle, _, _ in self.toggles:
+            grid.update(toggle - 60e-9 + step * STEP for step in range(0, 21))
         for time in sorted(grid):
             active = [reset for reset in self.resets if reset <= time]
             rst_n = VDD if active and time >= active[-1] + 5e-6 else 0.0
@@ -63,15 +66,26 @@ class Waves:
             out = passed[-1][2] if passed else 0.3
             if passed and passed[-1] is toggles[-1]:
                 out += self.drift * (time - passed[-1][0])
+            for toggle, _, _ in toggles:
+                if toggle - 60e-9 <= time < toggle - 40e-9:
+                    out += self.open_slew * (time - (toggle - 60e-9))
             yield (time, current, range_, rst_n, shaper, out, valid, selected)
 
     def write(self, folder):
         path = os.path.join(folder, "waves.txt")
         with open(path, "w") as handle:
-            handle.write(" ".join(readout.WAVE_COLUMNS) + "\n")
+            handle.write(" ".join(readout.WAVE_COLUMNS + ("park", "ra", "rb")) + "\n")
             for row in self.rows():
-                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+                switches = self.switches(row[0])
+                handle.write(" ".join(f"{value:.9e}" for value in row + switches) + "\n")
         return readout.load(path)
+
+    def switches(self, time):
+        """Park closed, but open for 20 ns before every read, where the output slews at open_slew."""
+        for toggle, _, _ in self.toggles:
+            if toggle - 60e-9 <= time < toggle - 40e-9:
+                return (0.0, 0.0, 0.0)
+        return (VDD, 0.0, 0.0)
 
 
 def burst(gain, errors=(0, 0, 0), peak=280e-9):
@@ -219,3 +233,18 @@ def test_command_fails_without_waves(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert readout.main(["channel"]) == 1
     assert readout.main(["nothing"]) == 2
+
+
+def test_levels_list_every_read_and_event(tmp_path):
+    lines = readout.levels(burst(0.25e12).write(tmp_path))
+    assert sum("capacitor" in line for line in lines) == 5
+    assert any("1.000 pC" in line and "250.0 mV" in line for line in lines)
+
+
+def test_open_loop_excursion_known_answer(tmp_path):
+    waves = burst(0.25e12)
+    waves.open_slew = 1e6           # 1 mV/ns for 20 ns
+    assert readout.channel(waves.write(tmp_path))["open_loop_mv"] == pytest.approx(19, abs=1.5)
+    waves.open_slew = -2e6
+    assert readout.channel(waves.write(tmp_path))["open_loop_mv"] == pytest.approx(38, abs=3)
+    assert readout.channel(burst(0.25e12).write(tmp_path))["open_loop_mv"] < 0.5

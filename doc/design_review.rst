@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit design, by reading and calculation only. Each finding
+below is a concrete failing case. The fix column says what the design now does, and the last
+column names the run or test that covers it. Findings R1 to R10 come from the first review and
+C1 to C4 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The sink that removes the bias current from the mirror output leaves a residue of about
+       0.3 uA (1 sigma). A steady current into the virtual ground reaches the shaper output
+       through about 160 kohm, so the baseline moves by about 45 mV against a 12.5 mV threshold.
+       Hit then sticks high, or 5% events never fire.
+     - serious
+     - A baseline servo returns up to 1.5 uA either way into the virtual ground. It is held while
+       an event is in flight and runs fast while the channel is reset.
+     - ratio bench, 5% and 75% events with eight mismatch samples at every corner; row pm_servo;
+       channel bench from a supply ramp
+   * - R2
+     - The integrator rests at vri and the shaper's summing node near vbl, so a DC current flows
+       in Rin and Rpz and the shaper baseline sits 60 to 190 mV below vbl.
+     - serious
+     - The shaper's positive input is taken from a divider of its own unit resistors between vri
+       and vbl, in the ratio R2 to (Rin + Rpz).
+     - channel bench prints shaper_baseline_mv and integrator_offset_mv
+   * - R3
+     - A tracking capacitor moves up to 1 pC an event into vbl, the shaper's and buffer's
+       reference, which disturbs the next reading and closes a positive loop through the shaper.
+     - serious
+     - The tracking plates return to vtrk, made from vbl by a buffer of its own.
+     - channel bench, every event arriving while the one before it is read; row pm_track
+   * - R4
+     - After reset the read capacitor has never tracked and the buffer has no feedback, so the
+       output starts at a rail and every amplitude taken against it is wrong.
+     - serious
+     - The park switch closes the buffer in reset. Each capacitor then makes one empty hold and
+       read, and every amplitude is taken against that capacitor's own baseline.
+     - channel bench from a supply ramp with no operating point; logic bench (two baseline reads)
+   * - R5
+     - Opening the old read switches before the new ones close leaves the two-stage buffer open
+       loop. Its output runs to a rail and drags the floating plate below ground, where the off
+       switches leak.
+     - serious
+     - The park switch closes in every read gap, each break and make falls on its own clock,
+       and valid changes two clocks after the make.
+     - logic bench: no two switches on one node closed together, never two clocks unparked with
+       no capacitor; transfer bench INL at 100% of range
+   * - R6
+     - At slow_cold with vri at 0.50 V a full-scale step leaves the integrator output at 0.20 V
+       and its cascodes in triode.
+     - serious
+     - vri is 0.575 of the supply (at least 0.62 V) and the step is at most 0.37 V.
+     - transfer bench INL at 100% of range at slow_cold and fast_cold
+   * - R7
+     - With 50 uA of input bias, a single-pole regulator gives either 365 ohm at 10 MHz or
+       40 degrees of margin.
+     - serious
+     - Input bias of 13 uA and a lead zero in the regulator.
+     - zin and stability benches at slow_hot and fast_cold
+   * - R8
+     - A mirror sized for 550 uA runs in weak inversion at a 50 uA bias and alone uses the whole
+       white-noise budget.
+     - serious
+     - Low input bias, a mirror diode switched with the range and degenerated mirror units.
+     - noise bench at every corner, printing the preamplifier's share of the output noise
+   * - R9
+     - The level table contradicted itself at slow_cold (swing above vdd - 0.15 V, integrator
+       output under 0.20 V).
+     - minor
+     - vbl 0.265 of the supply, output swing set by that corner's gain, vri at least 0.62 V.
+     - transfer bench at slow_cold
+   * - R10
+     - The power budget's total disagreed with its own split.
+     - minor
+     - Split restated with the servo and the vtrk buffer.
+     - power bench
+   * - C1
+     - The park switch opens and the held capacitor's read switches close on one edge. With
+       routed skew the park switch shorts the held capacitor for a moment, and A and B lose
+       different amounts. RTL outputs switch together, so no analog bench sees it.
+     - serious
+     - The park switch opens one clock before the read switches close, and the old read switches
+       open one clock before the park switch closes. The buffer is open loop for one clock each
+       time.
+     - logic bench fails on any break and make of switches sharing a node on one edge (planted
+       fault read_with_unpark); channel bench prints the buffer's open-loop excursion
+   * - C2
+     - An event just before reset ends is taken by the fast servo as offset, and the wrong
+       correction is frozen into both baselines. An event during a baseline hold has the same
+       effect.
+     - serious
+     - After reset the servo stays fast until 5 us have passed with no hit. A hit during either
+       baseline hold starts the settling again and repeats both baselines.
+     - logic bench: a hit near the end of reset, during the settling and during a baseline hold
+   * - C3
+     - A 5% event can peak at 19 mV where the gain is at the bottom of its range, and 12.5 mV of
+       threshold plus offsets plus half the hysteresis reaches 21 mV.
+     - serious
+     - The comparator's own offset is about 0.9 mV (1 sigma) and a 19 mV pulse fires at every
+       corner on its block bench. The combined servo and comparator offset is not yet measured.
+     - still open: a mismatch run on the servo and comparator alone is listed in signoff/pending
+   * - C4
+     - A range change without reset can move the baseline above threshold. Hit stays high, quiet
+       stays low, the servo never corrects it and the channel is dead until reset.
+     - serious
+     - quiet returns high when hit has stayed high for 5 us, so the servo can pull the baseline
+       back. A range change is followed by a reset.
+     - logic bench with a hit stuck high; the analog recovery is not simulated
