@@ -152,8 +152,9 @@ def amplitudes(data):
         for event in segment_events:
             held = [read for read in segment_reads
                     if event["start"] < read["time"] <= event["start"] + READ_WINDOW]
-            result = dict(event, held=None, amplitude=None, capacitor=None)
+            result = dict(event, held=None, amplitude=None, capacitor=None, read_time=None)
             if held and held[0]["capacitor"] in baseline:
+                result["read_time"] = held[0]["time"]
                 result["held"] = held[0]["level"]
                 result["capacitor"] = held[0]["capacitor"]
                 result["amplitude"] = held[0]["level"] - baseline[held[0]["capacitor"]]
@@ -161,11 +162,13 @@ def amplitudes(data):
     return results
 
 
-def peak_time(data, start):
+def peak_time(data, start, stop=None):
+    """Delay of the shaper maximum after an event, searched up to the hold if one is given."""
     time, shaper = data["time"], data["shaper"]
+    stop = start + PEAK_WINDOW if stop is None else min(stop, start + PEAK_WINDOW)
     best_time, best_value = None, -math.inf
     for moment, value in zip(time, shaper):
-        if start <= moment <= start + PEAK_WINDOW and value > best_value:
+        if start <= moment <= stop and value > best_value:
             best_time, best_value = moment, value
     if best_time is None:
         raise ReadoutError("no shaper samples after an event")
@@ -194,7 +197,12 @@ def nonlinearity_pct(points, full_scale):
 
 
 def worst_peak_ns(data, chosen):
-    times = [peak_time(data, event["start"]) for event in chosen]
+    # the released capacitor starts tracking after the hold and disturbs the shaper, so the
+    # search ends where the held capacitor's input switch opens
+    times = []
+    for event in chosen:
+        stop = None if event["read_time"] is None else event["read_time"] - HOLD_BEFORE_VALID
+        times.append(peak_time(data, event["start"], stop))
     return 1e9 * max(times, key=lambda value: abs(value - PEAK_CENTRE))
 
 

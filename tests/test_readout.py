@@ -37,7 +37,7 @@ class Waves:
         self.events.append((start, charge, range_))
         self.peaks[start] = peak
         if amplitude is not None:
-            self.toggles.append((start + 0.4e-6, capacitor, baseline + amplitude))
+            self.toggles.append((start + 0.5e-6, capacitor, baseline + amplitude))
 
     def rows(self):
         toggles = sorted(self.toggles)
@@ -248,3 +248,10 @@ def test_open_loop_excursion_known_answer(tmp_path):
     waves.open_slew = -2e6
     assert readout.channel(waves.write(tmp_path))["open_loop_mv"] == pytest.approx(38, abs=3)
     assert readout.channel(burst(0.25e12).write(tmp_path))["open_loop_mv"] < 0.5
+
+
+def test_peak_search_stops_at_the_hold(tmp_path):
+    waves = transfer_waves(0.25e12, 0.025e12, peaks=(450e-9, 450e-9))
+    figures = readout.transfer(waves.write(tmp_path))
+    # held 380 ns after the start, so the search ends on the rising edge there
+    assert figures["peak_2pc_ns"] == pytest.approx(380, abs=3)
