@@ -3,32 +3,20 @@ import math
 import os
 import sys
 
+import readout
+
 LOOPS = ("preamp", "integrator", "shaper", "buffer", "servo", "track")
 
 
-class MarginError(Exception):
+class MarginError(readout.ReadoutError):
     pass
 
 
 def load(path, parts):
-    """Rows of frequency and complex values from an ngspice wrdata file with a header line."""
-    if not os.path.isfile(path):
-        raise MarginError(f"no loop gain file {path}")
+    """Rows of frequency and complex values from an ngspice wrdata file."""
     rows = []
-    with open(path) as handle:
-        handle.readline()
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 1 + 2 * parts:
-                raise MarginError(f"{path}:{number}: {len(fields)} fields, expected {1 + 2 * parts}")
-            try:
-                numbers = [float(field) for field in fields]
-            except ValueError:
-                raise MarginError(f"{path}:{number}: not a number") from None
-            values = [complex(numbers[1 + 2 * part], numbers[2 + 2 * part]) for part in range(parts)]
-            rows.append((numbers[0], values))
+    for numbers in readout.load_rows(path, 1 + 2 * parts):
+        rows.append((numbers[0], [complex(numbers[1 + 2 * part], numbers[2 + 2 * part]) for part in range(parts)]))
     if len(rows) < 2:
         raise MarginError(f"{path}: no samples")
     return rows
@@ -77,20 +65,17 @@ def phase_margin(rows):
     return min(margins)
 
 
+def margins(folder):
+    figures = {}
+    for loop in LOOPS:
+        voltage = load(os.path.join(folder, f"loop_voltage_{loop}"), 2)
+        current = load(os.path.join(folder, f"loop_current_{loop}"), 1)
+        figures[f"pm_{loop}_deg"] = phase_margin(loop_gain(voltage, current))
+    return figures
+
+
 def main(arguments):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    margins = {}
-    try:
-        for loop in LOOPS:
-            voltage = load(os.path.join(folder, f"loop_voltage_{loop}"), 2)
-            current = load(os.path.join(folder, f"loop_current_{loop}"), 1)
-            margins[loop] = phase_margin(loop_gain(voltage, current))
-    except MarginError as error:
-        print(f"margin: {error}", file=sys.stderr)
-        return 1
-    for loop, value in margins.items():
-        print(f"pm_{loop}_deg = {value:.4g}")
-    return 0
+    return readout.report("margin", lambda: margins(os.environ.get("SIGNOFF_DIR", ".")))
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ READ_DELAY = 300e-9             # s from a valid toggle to the sampled output
 PEAK_WINDOW = 1.0e-6            # s after an event searched for the shaper peak
 PEAK_CENTRE = 280e-9            # s, middle of the peaking-time limits
 HOLD_BEFORE_VALID = 120e-9      # s from the input-side switch opening to valid
+TRACK_BEFORE_VALID = 140e-9     # s from the vtrk-side switch opening to valid
 FULL_SCALE = (2e-12, 20e-12)    # C, by range
 
 WAVE_COLUMNS = ("time", "idet", "range", "rst_n", "shaper", "out", "valid", "selected")
@@ -46,6 +47,28 @@ def load(path, columns=WAVE_COLUMNS):
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise ReadoutError(f"{path}: time runs backwards")
     return data
+
+
+def load_rows(path, columns):
+    """Rows of numbers below a header line, as ngspice's wrdata writes them."""
+    if not os.path.isfile(path):
+        raise ReadoutError(f"no file {path}")
+    rows = []
+    with open(path) as handle:
+        handle.readline()
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise ReadoutError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ReadoutError(f"{path}:{number}: not a number") from None
+    if not rows:
+        raise ReadoutError(f"{path}: no samples")
+    return rows
 
 
 def interpolate(time, values, at):
@@ -115,11 +138,15 @@ def reads(data):
     time = data["time"]
     level = logic_level(data)
     toggles = crossings(time, data["valid"], level)
+    resets = crossings(time, data["rst_n"], level, rising=False)
     found = []
     for number, toggle in enumerate(toggles):
         sample = toggle + READ_DELAY
         if number + 1 < len(toggles):
             sample = min(sample, 0.5 * (toggle + toggles[number + 1]))
+        later_resets = [reset for reset in resets if reset > toggle]
+        if later_resets:
+            sample = min(sample, 0.5 * (toggle + later_resets[0]))
         found.append({
             "time": toggle,
             "capacitor": 1 if interpolate(time, data["selected"], sample) > level else 0,
@@ -197,11 +224,11 @@ def nonlinearity_pct(points, full_scale):
 
 
 def worst_peak_ns(data, chosen):
-    # the released capacitor starts tracking after the hold and disturbs the shaper, so the
-    # search ends where the held capacitor's input switch opens
+    # opening the tracking capacitor disturbs the shaper, so the search ends where the first
+    # switch of the held capacitor opens
     times = []
     for event in chosen:
-        stop = None if event["read_time"] is None else event["read_time"] - HOLD_BEFORE_VALID
+        stop = None if event["read_time"] is None else event["read_time"] - TRACK_BEFORE_VALID
         times.append(peak_time(data, event["start"], stop))
     return 1e9 * max(times, key=lambda value: abs(value - PEAK_CENTRE))
 
@@ -318,10 +345,23 @@ def levels(data):
     return lines
 
 
+def report(program, measure):
+    """Print each figure of measure() as 'name = value', or the error with exit status 1."""
+    try:
+        figures = measure()
+    except ReadoutError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(arguments):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     if arguments == ["levels"]:
         try:
-            print("\n".join(levels(load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")))))
+            print("\n".join(levels(load(os.path.join(folder, "waves.txt")))))
         except ReadoutError as error:
             print(f"readout: {error}", file=sys.stderr)
             return 1
@@ -330,15 +370,7 @@ def main(arguments):
         print(f"usage: readout.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     measure, columns = BENCHES[arguments[0]]
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(load(os.path.join(folder, "waves.txt"), columns))
-    except ReadoutError as error:
-        print(f"readout: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("readout", lambda: measure(load(os.path.join(folder, "waves.txt"), columns)))
 
 
 if __name__ == "__main__":

@@ -11,31 +11,10 @@ DEVICE_TOTALS = ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1")
 PREAMP = ".xpreamp."
 
 
-def load_rows(path, columns):
-    if not os.path.isfile(path):
-        raise readout.ReadoutError(f"no file {path}")
-    rows = []
-    with open(path) as handle:
-        handle.readline()
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != columns:
-                raise readout.ReadoutError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise readout.ReadoutError(f"{path}:{number}: not a number") from None
-    if not rows:
-        raise readout.ReadoutError(f"{path}: no samples")
-    return rows
-
-
 def largest_impedance(path):
     """Largest |v(in)/i(in)| up to 10 MHz, the current taken through the detector's series resistor."""
     largest = 0.0
-    for frequency, in_re, in_im, det_re, det_im in load_rows(path, 5):
+    for frequency, in_re, in_im, det_re, det_im in readout.load_rows(path, 5):
         if frequency > ZIN_LIMIT_FREQUENCY * (1 + 1e-9):
             continue
         node, source = complex(in_re, in_im), complex(det_re, det_im)
@@ -54,11 +33,11 @@ def zin(folder):
 
 def enc(folder):
     """Output noise over the charge gain of a small event, in fC rms."""
-    total = load_rows(os.path.join(folder, "noise_total"), 2)
+    total = readout.load_rows(os.path.join(folder, "noise_total"), 2)
     noise = total[0][1]
     if not noise > 0:
         raise readout.ReadoutError("no output noise")
-    rows = load_rows(os.path.join(folder, "noise_pulse"), 3)
+    rows = readout.load_rows(os.path.join(folder, "noise_pulse"), 3)
     time = [row[0] for row in rows]
     current = [row[1] for row in rows]
     shaper = [row[2] for row in rows]
@@ -118,14 +97,7 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         print(f"usage: smallsignal.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[arguments[0]](os.environ.get("SIGNOFF_DIR", "."))
-    except readout.ReadoutError as error:
-        print(f"smallsignal: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return readout.report("smallsignal", lambda: BENCHES[arguments[0]](os.environ.get("SIGNOFF_DIR", ".")))
 
 
 if __name__ == "__main__":

@@ -10,19 +10,20 @@ xrin2 rin1 rin2 vss rppd w=1u l=57.9u $ rin, unit 2 of 3
 xrin3 rin2 sum vss rppd w=1u l=57.9u $ rin, unit 3 of 3
 
 * feedback network
-xr2_1 loop_in fb1 vss rppd w=1u l=57.9u $ r2, unit 1 of 12
-xr2_2 fb1 fb2 vss rppd w=1u l=57.9u $ r2, unit 2 of 12
-xr2_3 fb2 fb3 vss rppd w=1u l=57.9u $ r2, unit 3 of 12
-xr2_4 fb3 fb4 vss rppd w=1u l=57.9u $ r2, unit 4 of 12
-xr2_5 fb4 fb5 vss rppd w=1u l=57.9u $ r2, unit 5 of 12
-xr2_6 fb5 fb6 vss rppd w=1u l=57.9u $ r2, unit 6 of 12
-xr2_7 fb6 fb7 vss rppd w=1u l=57.9u $ r2, unit 7 of 12
-xr2_8 fb7 fb8 vss rppd w=1u l=57.9u $ r2, unit 8 of 12
-xr2_9 fb8 fb9 vss rppd w=1u l=57.9u $ r2, unit 9 of 12
-xr2_10 fb9 fb10 vss rppd w=1u l=57.9u $ r2, unit 10 of 12
-xr2_11 fb10 fb11 vss rppd w=1u l=57.9u $ r2, unit 11 of 12
-xr2_12 fb11 sum vss rppd w=1u l=57.9u $ r2, unit 12 of 12
-xc2 loop_in sum cap_cmim w=25.8u l=25.8u $ 1.0 pf, r2*c2 of 180 ns, trimmed for the amplifier delay
+xr2_1 loop_in fb1 vss rppd w=1u l=57.9u $ r2, unit 1 of 13
+xr2_2 fb1 fb2 vss rppd w=1u l=57.9u $ r2, unit 2 of 13
+xr2_3 fb2 fb3 vss rppd w=1u l=57.9u $ r2, unit 3 of 13
+xr2_4 fb3 fb4 vss rppd w=1u l=57.9u $ r2, unit 4 of 13
+xr2_5 fb4 fb5 vss rppd w=1u l=57.9u $ r2, unit 5 of 13
+xr2_6 fb5 fb6 vss rppd w=1u l=57.9u $ r2, unit 6 of 13
+xr2_7 fb6 fb7 vss rppd w=1u l=57.9u $ r2, unit 7 of 13
+xr2_8 fb7 fb8 vss rppd w=1u l=57.9u $ r2, unit 8 of 13
+xr2_9 fb8 fb9 vss rppd w=1u l=57.9u $ r2, unit 9 of 13
+xr2_10 fb9 fb10 vss rppd w=1u l=57.9u $ r2, unit 10 of 13
+xr2_11 fb10 fb11 vss rppd w=1u l=57.9u $ r2, unit 11 of 13
+xr2_12 fb11 fb12 vss rppd w=1u l=57.9u $ r2, unit 12 of 13
+xr2_13 fb12 sum vss rppd w=1u l=57.9u $ r2, unit 13 of 13
+xc2 loop_in sum cap_cmim w=24.8u l=24.8u $ 0.92 pf, r2*c2 of 180 ns, trimmed for the amplifier delay
 
 * reference divider in the ratio r2 to rin+rpz
 * the summing node rests between vri and vbl, so the positive input is set there to hold the
@@ -31,18 +32,19 @@ xrdt1 vri dt1 vss rppd w=1u l=57.9u $ upper leg, unit 1 of 4
 xrdt2 dt1 dt2 vss rppd w=1u l=57.9u $ upper leg, unit 2 of 4
 xrdt3 dt2 dt3 vss rppd w=1u l=57.9u $ upper leg, unit 3 of 4
 xrdt4 dt3 vp vss rppd w=1u l=57.9u $ upper leg, unit 4 of 4
-xrdb1 vp db1 vss rppd w=1u l=57.9u $ lower leg, unit 1 of 12
-xrdb2 db1 db2 vss rppd w=1u l=57.9u $ lower leg, unit 2 of 12
-xrdb3 db2 db3 vss rppd w=1u l=57.9u $ lower leg, unit 3 of 12
-xrdb4 db3 db4 vss rppd w=1u l=57.9u $ lower leg, unit 4 of 12
-xrdb5 db4 db5 vss rppd w=1u l=57.9u $ lower leg, unit 5 of 12
-xrdb6 db5 db6 vss rppd w=1u l=57.9u $ lower leg, unit 6 of 12
-xrdb7 db6 db7 vss rppd w=1u l=57.9u $ lower leg, unit 7 of 12
-xrdb8 db7 db8 vss rppd w=1u l=57.9u $ lower leg, unit 8 of 12
-xrdb9 db8 db9 vss rppd w=1u l=57.9u $ lower leg, unit 9 of 12
-xrdb10 db9 db10 vss rppd w=1u l=57.9u $ lower leg, unit 10 of 12
-xrdb11 db10 db11 vss rppd w=1u l=57.9u $ lower leg, unit 11 of 12
-xrdb12 db11 vbl vss rppd w=1u l=57.9u $ lower leg, unit 12 of 12
+xrdb1 vp db1 vss rppd w=1u l=57.9u $ lower leg, unit 1 of 13
+xrdb2 db1 db2 vss rppd w=1u l=57.9u $ lower leg, unit 2 of 13
+xrdb3 db2 db3 vss rppd w=1u l=57.9u $ lower leg, unit 3 of 13
+xrdb4 db3 db4 vss rppd w=1u l=57.9u $ lower leg, unit 4 of 13
+xrdb5 db4 db5 vss rppd w=1u l=57.9u $ lower leg, unit 5 of 13
+xrdb6 db5 db6 vss rppd w=1u l=57.9u $ lower leg, unit 6 of 13
+xrdb7 db6 db7 vss rppd w=1u l=57.9u $ lower leg, unit 7 of 13
+xrdb8 db7 db8 vss rppd w=1u l=57.9u $ lower leg, unit 8 of 13
+xrdb9 db8 db9 vss rppd w=1u l=57.9u $ lower leg, unit 9 of 13
+xrdb10 db9 db10 vss rppd w=1u l=57.9u $ lower leg, unit 10 of 13
+xrdb11 db10 db11 vss rppd w=1u l=57.9u $ lower leg, unit 11 of 13
+xrdb12 db11 db12 vss rppd w=1u l=57.9u $ lower leg, unit 12 of 13
+xrdb13 db12 vbl vss rppd w=1u l=57.9u $ lower leg, unit 13 of 13
 xcd vp vss cap_cmim w=115u l=115u $ 20 pf, filters divider and reference noise
 
 * bias

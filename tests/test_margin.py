@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import margin  # noqa: E402
+import readout  # noqa: E402
 
 
 def sweep(gain, poles, sign=1.0, zeros=()):
@@ -122,14 +123,14 @@ def test_bilateral_break_known_answer():
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
-    with pytest.raises(margin.MarginError):
+    with pytest.raises(readout.ReadoutError):
         margin.load(str(tmp_path / "loop_voltage_preamp"), 2)
     path = tmp_path / "loop_current_preamp"
     path.write_text("frequency i i\n1 2 x\n")
-    with pytest.raises(margin.MarginError):
+    with pytest.raises(readout.ReadoutError):
         margin.load(str(path), 1)
     path.write_text("frequency i\n1 2\n")
-    with pytest.raises(margin.MarginError):
+    with pytest.raises(readout.ReadoutError):
         margin.load(str(path), 1)
 
 

@@ -69,6 +69,8 @@ class Waves:
             for toggle, _, _ in toggles:
                 if toggle - 60e-9 <= time < toggle - 40e-9:
                     out += self.open_slew * (time - (toggle - 60e-9))
+            if not rst_n:
+                out, selected = 0.3, 0.0
             yield (time, current, range_, rst_n, shaper, out, valid, selected)
 
     def write(self, folder):
@@ -253,5 +255,13 @@ def test_open_loop_excursion_known_answer(tmp_path):
 def test_peak_search_stops_at_the_hold(tmp_path):
     waves = transfer_waves(0.25e12, 0.025e12, peaks=(450e-9, 450e-9))
     figures = readout.transfer(waves.write(tmp_path))
-    # held 380 ns after the start, so the search ends on the rising edge there
-    assert figures["peak_2pc_ns"] == pytest.approx(380, abs=3)
+    # read 500 ns after the start, so the search ends on the rising edge 140 ns before that
+    assert figures["peak_2pc_ns"] == pytest.approx(360, abs=3)
+
+
+def test_read_is_sampled_before_a_following_reset(tmp_path):
+    waves = burst(0.25e12)
+    waves.resets = (0.0, 16.6e-6)
+    waves.stop = 17e-6
+    amplitudes = [result["amplitude"] for result in readout.amplitudes(waves.write(tmp_path))]
+    assert amplitudes[-1] == pytest.approx(0.375, abs=2e-3)
