@@ -9,6 +9,7 @@ READ_WINDOW = 1.0e-6            # s from an event to the read that holds it
 READ_DELAY = 300e-9             # s from a valid toggle to the sampled output
 PEAK_WINDOW = 1.0e-6            # s after an event searched for the shaper peak
 PEAK_CENTRE = 280e-9            # s, middle of the peaking-time limits
+PEAK_SHARE = 0.25               # least share of full scale whose pulse gives a peaking time
 HOLD_BEFORE_VALID = 120e-9      # s from the input-side switch opening to valid
 TRACK_BEFORE_VALID = 140e-9     # s from the vtrk-side switch opening to valid
 FULL_SCALE = (2e-12, 20e-12)    # C, by range
@@ -223,13 +224,19 @@ def nonlinearity_pct(points, full_scale):
     return 100 * max(abs(y - (slope * x + offset)) for x, y in points) / span
 
 
-def worst_peak_ns(data, chosen):
-    # opening the tracking capacitor disturbs the shaper, so the search ends where the first
-    # switch of the held capacitor opens
+def worst_peak_ns(data, chosen, full_scale):
+    """Peaking time farthest from the middle of its limits, over events of a quarter of range or more.
+
+    Smaller pulses sit on baseline movements of a few mV, which move their maximum. Opening the
+    tracking capacitor disturbs the shaper too, so the search ends where the held capacitor's
+    first switch opens.
+    """
     times = []
-    for event in chosen:
+    for event in [event for event in chosen if event["charge"] >= PEAK_SHARE * full_scale]:
         stop = None if event["read_time"] is None else event["read_time"] - TRACK_BEFORE_VALID
         times.append(peak_time(data, event["start"], stop))
+    if not times:
+        raise ReadoutError("no event of a quarter of range or more for the peaking time")
     return 1e9 * max(times, key=lambda value: abs(value - PEAK_CENTRE))
 
 
@@ -252,8 +259,8 @@ def transfer(data):
         "gain_2pc_mv_per_pc": slope * 1e3 / 1e12,
         "inl_2pc_pct": nonlinearity_pct(points(low), FULL_SCALE[0]),
         "inl_20pc_pct": nonlinearity_pct(points(high), FULL_SCALE[1]),
-        "peak_2pc_ns": worst_peak_ns(data, low),
-        "peak_20pc_ns": worst_peak_ns(data, high),
+        "peak_2pc_ns": worst_peak_ns(data, low, FULL_SCALE[0]),
+        "peak_20pc_ns": worst_peak_ns(data, high, FULL_SCALE[1]),
     }
 
 

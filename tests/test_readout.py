@@ -265,3 +265,9 @@ def test_read_is_sampled_before_a_following_reset(tmp_path):
     waves.stop = 17e-6
     amplitudes = [result["amplitude"] for result in readout.amplitudes(waves.write(tmp_path))]
     assert amplitudes[-1] == pytest.approx(0.375, abs=2e-3)
+
+
+def test_peaking_time_needs_a_large_event(tmp_path):
+    data = burst(0.25e12).write(tmp_path)
+    with pytest.raises(readout.ReadoutError):
+        readout.worst_peak_ns(data, readout.by_range(readout.amplitudes(data), 0), 20e-12)
