@@ -43,7 +43,7 @@ module sequencer #(
 
     state_t     state;
     logic [7:0] timer;
-    logic       hit_meta, hit_sync, hit_last;
+    logic       hit_meta, hit_sync, hit_last, hit_before;
     logic       target;
     logic       baseline;
     logic       baselines_left;
@@ -51,16 +51,22 @@ module sequencer #(
 
     wire hit_rise = hit_sync & ~hit_last;
 
+    // a capacitor that starts tracking kicks the shaper output for about 10 ns, so settling and
+    // baselines only restart on a hit seen on three clocks in a row
+    wire hit_steady = hit_sync & hit_last & hit_before;
+
     // hit synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hit_meta <= 1'b0;
-            hit_sync <= 1'b0;
-            hit_last <= 1'b0;
+            hit_meta   <= 1'b0;
+            hit_sync   <= 1'b0;
+            hit_last   <= 1'b0;
+            hit_before <= 1'b0;
         end else begin
-            hit_meta <= hit;
-            hit_sync <= hit_meta;
-            hit_last <= hit_sync;
+            hit_meta   <= hit;
+            hit_sync   <= hit_meta;
+            hit_last   <= hit_sync;
+            hit_before <= hit_last;
         end
     end
 
@@ -90,7 +96,7 @@ module sequencer #(
                 SETTLE: begin
                     fast  <= 1'b1;
                     quiet <= 1'b0;
-                    if (hit_sync) begin
+                    if (hit_steady) begin
                         timer <= 8'd0;
                     end else if (timer == 8'(SETTLE_CYCLES - 1)) begin
                         timer          <= 8'd0;
@@ -104,7 +110,7 @@ module sequencer #(
 
                 // empty holds, one on each capacitor
                 GAP: begin
-                    if (hit_sync) begin
+                    if (hit_steady) begin
                         timer <= 8'd0;
                         state <= SETTLE;
                     end else if (timer == 8'(GAP_CYCLES - 1)) begin
@@ -143,7 +149,7 @@ module sequencer #(
                 end
 
                 SWAP: begin
-                    if (hit_sync) disturbed <= 1'b1;
+                    if (hit_steady) disturbed <= 1'b1;
                     timer <= timer + 8'd1;
                     case (timer)
                         STEP_TRACK_V: if (target) tb_v <= 1'b0; else ta_v <= 1'b0;
@@ -167,7 +173,7 @@ module sequencer #(
                             timer    <= 8'd0;
                             if (!baseline) begin
                                 state <= WAIT_LOW;
-                            end else if (disturbed || hit_sync) begin
+                            end else if (disturbed || hit_steady) begin
                                 state <= SETTLE;
                             end else if (baselines_left) begin
                                 baselines_left <= 1'b0;

@@ -230,6 +230,20 @@ module sequencer_tb;
         wait_cycles(QUIET_DELAY + 10);
         event_at_idle(1'b0, 30);
 
+        // a one-clock kick from a capacitor starting to track does not restart the baselines
+        #1 rst_n = 1'b0;
+        wait_cycles(5);
+        #1 rst_n = 1'b1;
+        reads = 0;
+        wait_cycles(SETTLE_CYCLES + GAP_CYCLES + 10);
+        pulse(1);
+        clocks = 0;
+        while (reads < 2 && clocks < 200) begin
+            @(posedge clk);
+            #1 clocks++;
+        end
+        if (reads != 2 || fast) fail("a one-clock hit restarted the baselines");
+
         // an event during a baseline hold repeats both baselines
         #1 rst_n = 1'b0;
         wait_cycles(5);

@@ -62,7 +62,7 @@ make test       # the project's own tests
 | iref | current in | 10 uA reference |
 | thr | analog in | comparator threshold, vbl + 12.5 mV |
 | clk | digital in | 50 MHz |
-| rst_n | digital in | low for at least 0.5 us at power-up and after a range change |
+| rst_n | digital in | low for 5 us at power-up and for 2 us after a range change |
 | out | analog out | held level, 2 pF load |
 | vbl | analog out | baseline reference for the threshold, no load |
 | hit, valid, selected | digital out | comparator output, a toggle per new held level, the capacitor read (0 = A) |
