@@ -16,7 +16,7 @@ ievent4 det_current 0 exp(0 {15p/tdet} 25.5u 0.23n 25.5005u 40n)
 .control
 set num_threads=1
 save i(vdetector) range rst_n out valid selected xchannel.so
-tran 10n 26.2u uic
+tran 10n 26.7u uic
 let idet = i(vdetector)
 let shaper = v(xchannel.so)
 set wr_singlescale

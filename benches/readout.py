@@ -4,7 +4,7 @@ import sys
 
 NOMINAL_GAIN = 0.25e12          # V/C at the held output
 EVENT_THRESHOLD = 0.5e-6        # A of detector current that marks an event
-EVENT_WINDOW = 1.5e-6           # s of detector current integrated for each event
+EVENT_WINDOW = 1.0e-6           # s of detector current integrated for each event
 READ_WINDOW = 1.0e-6            # s from an event to the read that holds it
 READ_DELAY = 300e-9             # s from a valid toggle to the sampled output
 PEAK_WINDOW = 1.0e-6            # s after an event searched for the shaper peak

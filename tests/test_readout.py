@@ -271,3 +271,13 @@ def test_peaking_time_needs_a_large_event(tmp_path):
     data = burst(0.25e12).write(tmp_path)
     with pytest.raises(readout.ReadoutError):
         readout.worst_peak_ns(data, readout.by_range(readout.amplitudes(data), 0), 20e-12)
+
+
+def test_events_one_and_a_half_us_apart_are_both_found(tmp_path):
+    waves = Waves(stop=16e-6)
+    waves.baseline(10.4e-6, 0, 0.300)
+    waves.baseline(10.8e-6, 1, 0.320)
+    waves.event(11.5e-6, 0.1e-12, 0.025, 0, 0.300)
+    waves.event(13.0e-6, 1.5e-12, 0.375, 1, 0.320)
+    found = readout.events(waves.write(tmp_path))
+    assert [round(event["charge"] * 1e15) for event in found] == [100, 1500]
