@@ -84,4 +84,17 @@ Channel benches
   the peak search picked as the peak. The search now ends at the hold.
 - The power bench with the sequencer as the kit's transistor cells runs at about 256 s of CPU
   per simulated us for 186 cells, so it does not fit in CI. It is a make target, and the power
-  bench in CI measures the analog channel with the co-simulated sequencer.
+  bench in CI measures the analog channel with the co-simulated sequencer. Its one run so far
+  (make power-cells) stopped with 'timestep too small' at the supply bond node 5.07 us into the
+  run, just after reset, having used 45 minutes of CPU. No fix has been tried yet.
+- A capacitor that starts tracking after a hold dumps its old charge onto the shaper output,
+  which kicked the output 40 mV over the threshold for about 10 ns after a range change. The
+  one-clock hit restarted the baselines, and every later event fell into the settling. The
+  sequencer now restarts settling and baselines only on a hit seen on three clocks in a row.
+- The bench reads of a held level were sampled after the next reset when it came less than
+  300 ns after a read. A read is now sampled before any following reset.
+- Events 1.5 us apart were taken as one, because each event's charge was integrated over 1.5 us.
+  The window is 1 us, more than twenty decay times of the detector current.
+- At slow_hot the servo start-up overshoots the threshold until about 7 us, so the channel takes
+  its baselines after 12 us and the benches' first events, at 11.5 to 12 us, are lost. This is
+  still open.
