@@ -27,11 +27,11 @@ buffer drives off the channel while the other waits for the next event.
 ## Results
 
 No block is drawn yet, so every figure is simulated on the schematic with estimated wire loads
-and junction areas. The full table of a run is written to `build/signoff/channel/spec/table.md`.
-All figures are from the schematic, from the CI run of `signoff run signoff/channel.toml` on
-commit 2b9c1b8 (the benches and blocks have not changed since). Ratio figures are the range of
-the eight mismatch samples at each corner; "not held" marks a run in which the channel held no
-event for that figure.
+and junction areas. The figures below come from the CI run of `signoff run signoff/channel.toml`
+on commit 2b9c1b8, and the blocks and benches have not changed since. A run writes its full
+table to `build/signoff/channel/spec/table.md`. Ratio figures give the range of the eight
+mismatch samples at each corner, and "not held" marks a run in which the channel held no event
+for that figure.
 
 | row | limit | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
