@@ -148,6 +148,21 @@ module sequencer_tb;
 
     int clocks, first_fast_drop;
 
+    task automatic reset_pulse();
+        #1 rst_n = 1'b0;
+        wait_cycles(5);
+        #1 rst_n = 1'b1;
+        reads = 0;
+    endtask
+
+    // clocks counts on from where the caller left it
+    task automatic wait_reads(input int count, input int limit);
+        while (reads < count && clocks < limit) begin
+            @(posedge clk);
+            #1 clocks++;
+        end
+    endtask
+
     initial begin
         // reset test: every output known while rst_n is low and after it rises
         rst_n = 1'b0;
@@ -231,38 +246,23 @@ module sequencer_tb;
         event_at_idle(1'b0, 30);
 
         // a one-clock kick from a capacitor starting to track does not restart the baselines
-        #1 rst_n = 1'b0;
-        wait_cycles(5);
-        #1 rst_n = 1'b1;
-        reads = 0;
+        reset_pulse();
         wait_cycles(SETTLE_CYCLES + GAP_CYCLES + 10);
         pulse(1);
         clocks = 0;
-        while (reads < 2 && clocks < 200) begin
-            @(posedge clk);
-            #1 clocks++;
-        end
+        wait_reads(2, 200);
         if (reads != 2 || fast) fail("a one-clock hit restarted the baselines");
 
         // an event during a baseline hold repeats both baselines
-        #1 rst_n = 1'b0;
-        wait_cycles(5);
-        #1 rst_n = 1'b1;
-        reads = 0;
+        reset_pulse();
         wait_cycles(SETTLE_CYCLES + GAP_CYCLES + 2);
         pulse(4);
         clocks = 0;
-        while (reads < 1 && clocks < 100) begin
-            @(posedge clk);
-            #1 clocks++;
-        end
+        wait_reads(1, 100);
         wait_cycles(2);
         if (reads != 1) fail($sformatf("%0d reads after a disturbed baseline", reads));
         if (!fast) fail("disturbed baseline did not return to the settle");
-        while (reads < 3 && clocks < 4000) begin
-            @(posedge clk);
-            #1 clocks++;
-        end
+        wait_reads(3, 4000);
         if (reads != 3) fail($sformatf("%0d reads after the repeated baselines", reads));
         if (clocks < SETTLE_CYCLES + 2 * GAP_CYCLES) fail("baselines repeated without a settle");
 
