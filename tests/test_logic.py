@@ -3,6 +3,8 @@ import re
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import cells_to_spice  # noqa: E402
@@ -38,16 +40,8 @@ endmodule
 
 def test_unknown_cell_or_open_pin_fails():
     verilog = "module top(a);\n  input a;\n  sg13g2_nand9_1 _1_ ( .A(a) );\nendmodule\n"
-    try:
+    with pytest.raises(SystemExit, match="not in the kit"):
         cells_to_spice.convert(verilog, KIT, "top")
-    except SystemExit as error:
-        assert "not in the kit" in str(error)
-    else:
-        raise AssertionError("an unknown cell passed")
     verilog = "module top(a);\n  input a;\n  sg13g2_inv_1 _1_ ( .A(a) );\nendmodule\n"
-    try:
+    with pytest.raises(SystemExit, match="open"):
         cells_to_spice.convert(verilog, KIT, "top")
-    except SystemExit as error:
-        assert "open" in str(error)
-    else:
-        raise AssertionError("an open pin passed")
