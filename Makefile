@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl cells logic test channel power-cells signoff clean
+.PHONY: all rtl cells layout logic test channel crossed power-cells signoff clean
 
-all: rtl cells
+all: rtl cells layout
 
 rtl: build/rtl/sequencer.vvp
 
@@ -26,6 +26,13 @@ build/rtl/sequencer_cells.v: rtl/sequencer.sv
 
 build/rtl/sequencer_cells.spice: build/rtl/sequencer_cells.v scripts/cells_to_spice.py
 	$(PYTHON) scripts/cells_to_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice sequencer $@
+
+# magic writes the gds and a netlist with parallel fingers merged, klayout adds the rppd blocking layer
+layout: build/layout/integrator.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< < /dev/null
 
 logic:
 	bash scripts/logic_bench.sh
