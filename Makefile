@@ -28,9 +28,9 @@ build/rtl/sequencer_cells.spice: build/rtl/sequencer_cells.v scripts/cells_to_sp
 	$(PYTHON) scripts/cells_to_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice sequencer $@
 
 # magic writes the gds and a netlist with parallel fingers merged, klayout adds the rppd blocking layer
-layout: build/layout/integrator.gds
+layout: build/layout/preamp.gds build/layout/integrator.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/views.tcl
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< < /dev/null
 

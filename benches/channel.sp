@@ -1,26 +1,30 @@
-channel: burst of three events on alternating capacitors from a supply ramp
+channel: burst of three events on alternating capacitors from a slow supply ramp
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/pins.inc
-.param supply_start=0 tdet=40.27n
+.param supply_start=0 supply_ramp=10u tdet=40.27n
+.include $ROOT/benches/timeline.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 
 vrange range 0 0
-vreset rst_n 0 pwl(0 0 5u 0 5.0005u {vdd})
+vreset rst_n 0 pwl(0 0 {t_release} 0 {t_release + 0.5n} {vdd})
 
 * each event arrives while the one before it is read
-ievent1 det_current 0 exp(0 {1.0p/tdet} 12u 0.23n 12.0005u 40n)
-ievent2 det_current 0 exp(0 {0.5p/tdet} 14u 0.23n 14.0005u 40n)
-ievent3 det_current 0 exp(0 {1.5p/tdet} 16u 0.23n 16.0005u 40n)
+.param spacing=1.5u
+.csparam t_baseline={t_ready - 0.1u}
+.csparam t_stop={t_ready + 2 * spacing + 1.2u}
+ievent1 det_current 0 exp(0 {1.0p/tdet} {t_ready} 0.23n {t_ready + 0.5n} 40n)
+ievent2 det_current 0 exp(0 {0.5p/tdet} {t_ready + spacing} 0.23n {t_ready + spacing + 0.5n} 40n)
+ievent3 det_current 0 exp(0 {1.5p/tdet} {t_ready + 2 * spacing} 0.23n {t_ready + 2 * spacing + 0.5n} 40n)
 
 .control
 set num_threads=1
 save i(vdetector) range rst_n out valid selected vbl xchannel.so xchannel.io xchannel.xcore.vri xchannel.park xchannel.ra xchannel.rb
-tran 10n 17.5u uic
+tran 10n $&t_stop uic
 let shaper_error = 1000*(v(xchannel.so)-v(vbl))
 let integrator_error = 1000*(v(xchannel.io)-v(xchannel.xcore.vri))
-meas tran shaper_baseline_mv find shaper_error at=11.9u
-meas tran integrator_offset_mv find integrator_error at=11.9u
+meas tran shaper_baseline_mv find shaper_error at=$&t_baseline
+meas tran integrator_offset_mv find integrator_error at=$&t_baseline
 let idet = i(vdetector)
 let shaper = v(xchannel.so)
 set wr_singlescale

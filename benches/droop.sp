@@ -2,17 +2,19 @@ droop: a held full-scale level 0.5 us and 10.5 us after the hold
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/pins.inc
-.param supply_start=0 tdet=40.27n
+.param supply_start=0 supply_ramp=1u tdet=40.27n
+.include $ROOT/benches/timeline.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 
 vrange range 0 0
-vreset rst_n 0 pwl(0 0 5u 0 5.0005u {vdd})
-ievent1 det_current 0 exp(0 {2p/tdet} 12u 0.23n 12.0005u 40n)
+vreset rst_n 0 pwl(0 0 {t_release} 0 {t_release + 0.5n} {vdd})
+ievent1 det_current 0 exp(0 {2p/tdet} {t_ready} 0.23n {t_ready + 0.5n} 40n)
+.csparam t_stop={t_ready + 11.2u}
 
 .control
 set num_threads=1
 save i(vdetector) range rst_n out valid selected xchannel.so
-tran 10n 23u uic
+tran 10n $&t_stop uic
 let idet = i(vdetector)
 let shaper = v(xchannel.so)
 set wr_singlescale

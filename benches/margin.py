@@ -6,6 +6,7 @@ import sys
 import readout
 
 LOOPS = ("preamp", "integrator", "shaper", "buffer", "servo", "track")
+PREAMP_POINTS = ("half_2pc", "full_2pc", "rest_20pc", "half_20pc", "full_20pc")
 
 
 class MarginError(readout.ReadoutError):
@@ -65,12 +66,19 @@ def phase_margin(rows):
     return min(margins)
 
 
+def margin_at(folder, name):
+    voltage = load(os.path.join(folder, f"loop_voltage_{name}"), 2)
+    current = load(os.path.join(folder, f"loop_current_{name}"), 1)
+    return phase_margin(loop_gain(voltage, current))
+
+
 def margins(folder):
-    figures = {}
-    for loop in LOOPS:
-        voltage = load(os.path.join(folder, f"loop_voltage_{loop}"), 2)
-        current = load(os.path.join(folder, f"loop_current_{loop}"), 1)
-        figures[f"pm_{loop}_deg"] = phase_margin(loop_gain(voltage, current))
+    """Each loop at rest, and the preamplifier's worst over its signal currents in both ranges."""
+    figures = {f"pm_{loop}_deg": margin_at(folder, loop) for loop in LOOPS}
+    figures["pm_preamp_rest_2pc_deg"] = figures["pm_preamp_deg"]
+    for point in PREAMP_POINTS:
+        figures[f"pm_preamp_{point}_deg"] = margin_at(folder, f"preamp_{point}")
+    figures["pm_preamp_deg"] = min(figures[f"pm_preamp_{point}_deg"] for point in ("rest_2pc",) + PREAMP_POINTS)
     return figures
 
 

@@ -1,12 +1,12 @@
-* supply through package resistance and inductance, ramped from supply_start
-vsupply vdd_pin 0 pwl(0 {supply_start*vdd} 1u {vdd})
+* supply through package resistance and inductance, ramped from supply_start over supply_ramp
+vsupply vdd_pin 0 pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
 lvdd vdd_pin vdd_bond 100n
 rvdd vdd_bond vdd 1
 lvss vss_bond 0 100n
 rvss vss vss_bond 1
 
 * reference current
-iiref vdd iref pwl(0 {supply_start*10u} 1u 10u)
+iiref vdd iref pwl(0 {supply_start*10u} {supply_ramp} 10u)
 rref vdd iref 10meg
 cref vdd iref 1p
 

@@ -2,21 +2,47 @@ stability: loop gain at each break with the detector attached and the buffer par
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/static.inc
-.param range_select=0
+.param range_select=0 signal=0
+
+* steady signal current
+* The integrator cannot hold the mirrored dc current of a steady signal, so a bench source returns it
+* at the virtual ground, as the detector source draws it at the input.
+isignal det_current 0 dc {signal}
+ireturn vg vss dc {signal*(1-0.9*range_select)}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* every loop at rest in the 2 pc range
 foreach loop preamp integrator shaper buffer servo track
   alter vp_$loop acmag = 1
-  ac dec 20 0.1 10g
+  ac dec 50 0.1 10g
   wrdata loop_voltage_$loop v(lo_$loop) v(li_$loop)
   alter vp_$loop acmag = 0
   alter ip_$loop acmag = 1
-  ac dec 20 0.1 10g
+  ac dec 50 0.1 10g
   wrdata loop_current_$loop i(vp_$loop)
   alter ip_$loop acmag = 0
+end
+
+* preamplifier at half and full peak current, 50 ua and 500 ua at full scale
+set points = ( half_2pc full_2pc rest_20pc half_20pc full_20pc )
+set signals = ( 25u 50u 0 250u 500u )
+set ranges = ( 0 0 1 1 1 )
+foreach index 1 2 3 4 5
+  alterparam range_select = $ranges[$index]
+  alterparam signal = $signals[$index]
+  reset
+  alter vp_preamp acmag = 1
+  ac dec 50 1k 10g
+  wrdata loop_voltage_preamp_$points[$index] v(lo_preamp) v(li_preamp)
+  alter vp_preamp acmag = 0
+  alter ip_preamp acmag = 1
+  ac dec 50 1k 10g
+  wrdata loop_current_preamp_$points[$index] i(vp_preamp)
+  alter ip_preamp acmag = 0
 end
 .endc
 .end

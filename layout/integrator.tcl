@@ -1,3 +1,5 @@
+source layout/views.tcl
+
 proc um {value} {return [format %.3fum $value]}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -479,41 +481,5 @@ select top cell
 drc check
 drc catchup
 puts "magic drc: [drc list count total]"
-gds write build/layout/integrator.gds
-
-# Magic leaves the EXTBlock layer (111/0) out of its rppd cells, so klayout adds one box over each resistor.
-set script [open build/layout/extblock.py w]
-puts $script {import pya
-layout = pya.Layout()
-layout.read(gds)
-layer = layout.layer(111, 0)
-for box in boxes.split(","):
-    layout.top_cell().shapes(layer).insert(pya.DBox(*map(float, box.split())))
-layout.write(gds)}
-close $script
-exec klayout -b -r build/layout/extblock.py -rd gds=build/layout/integrator.gds -rd boxes=[join $blocks ,]
-
-# netlist for simulation: Magic writes one transistor a finger, so parallel fingers are merged back into one device each
-flatten -nolabels integrator_flat
-load integrator_flat
-pins
-cd build/layout
-extract do local
-extract no resistance
-extract do aliases
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice merge aggressive
-ext2spice -o integrator.spice
-foreach file [glob *.ext] {file delete $file}
-set netlist [open integrator.spice]
-set text [read $netlist]
-close $netlist
-set netlist [open integrator.spice w]
-puts -nonewline $netlist [string map {integrator_flat integrator} $text]
-close $netlist
-cd ../..
+write_views integrator {in out loop_in vri ibn vdd vss} $blocks
 quit -noprompt

@@ -45,3 +45,16 @@ def test_unknown_cell_or_open_pin_fails():
     verilog = "module top(a);\n  input a;\n  sg13g2_inv_1 _1_ ( .A(a) );\nendmodule\n"
     with pytest.raises(SystemExit, match="open"):
         cells_to_spice.convert(verilog, KIT, "top")
+
+
+def settle_count(path, pattern):
+    with open(os.path.join(ROOT, path)) as handle:
+        found = re.findall(pattern, handle.read(), re.M)
+    assert len(found) == 1, f"{path}: {len(found)} settling counts"
+    return int(found[0])
+
+
+def test_bench_timeline_follows_the_settling_count():
+    rtl = settle_count("rtl/sequencer.sv", r"parameter int SETTLE_CYCLES\s*=\s*(\d+)")
+    bench = settle_count("benches/timeline.inc", r"^\.param settle_clocks=(\d+)$")
+    assert bench == rtl

@@ -137,3 +137,39 @@ def test_missing_and_garbled_files_fail(tmp_path):
 def test_command_fails_without_files(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert margin.main([]) == 1
+
+
+def all_loop_files(folder, preamp_poles):
+    """Every loop at two well-separated poles, the preamplifier's points at the poles given by name."""
+    for loop in margin.LOOPS:
+        unilateral_files(folder, 100, [1e3, 1e7], name=loop)
+    for point, poles in preamp_poles.items():
+        unilateral_files(folder, 100, poles, name=point)
+
+
+PREAMP_NAMES = ["preamp"] + [f"preamp_{point}" for point in margin.PREAMP_POINTS]
+
+
+@pytest.mark.parametrize("worst", [PREAMP_NAMES[0], PREAMP_NAMES[-1]])
+def test_preamp_margin_is_the_worst_point(tmp_path, worst):
+    poles = {name: [1e3, 1e7] for name in PREAMP_NAMES}
+    poles[worst] = [1e3, 1e5]
+    all_loop_files(tmp_path, poles)
+    figures = margin.margins(str(tmp_path))
+    low, high = expected(100, [1e3, 1e5]), expected(100, [1e3, 1e7])
+    assert low < high - 20
+    assert figures["pm_preamp_deg"] == pytest.approx(low, abs=0.5)
+    assert figures["pm_integrator_deg"] == pytest.approx(high, abs=0.5)
+    best = PREAMP_NAMES[-1] if worst == PREAMP_NAMES[0] else PREAMP_NAMES[0]
+    best_key = "pm_preamp_rest_2pc_deg" if best == "preamp" else f"pm_{best}_deg"
+    assert figures[best_key] == pytest.approx(high, abs=0.5)
+
+
+def test_missing_preamp_point_fails(tmp_path, monkeypatch):
+    poles = {name: [1e3, 1e7] for name in PREAMP_NAMES}
+    all_loop_files(tmp_path, poles)
+    (tmp_path / "loop_current_preamp_full_20pc").unlink()
+    with pytest.raises(readout.ReadoutError):
+        margin.margins(str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert margin.main([]) == 1
