@@ -48,6 +48,10 @@ channel: rtl
 signoff: all
 	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
 
+# block benches at the crossed corners and the margins of the drawn blocks' schematics, outside ci
+crossed: all
+	bash scripts/crossed.sh
+
 # several hours of one core: the logic as transistor cells is too slow for ci
 power-cells: cells
 	signoff sim sweeps/power.toml power_cells --corner typical
