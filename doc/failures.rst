@@ -98,3 +98,93 @@ Channel benches
 - At slow_hot the servo start-up overshoots the threshold until about 7 us, so the channel takes
   its baselines after 12 us and the benches' first events, at 11.5 to 12 us, are lost. This is
   still open.
+
+Corners and mismatch
+--------------------
+
+- The mirror's nine switched diode gates joined the diode node through a transmission gate of
+  about 400 ohm at slow_cold, and its lag raised the 20 pC range gain to a ratio of 0.1027 on the
+  preamplifier bench. Every diode gate is now tied to the diode node, and the nine extra units are
+  switched in their source line, with an always-on copy of the switch on the two fixed units so
+  all eleven see the same series resistance. The ratio is 0.1008 to 0.1014 on eight mismatch
+  samples at typical and slow_cold.
+- The input sink units sat 17 to 26 mV inside triode where the input falls to 0.23 V (ff, 1.08 V,
+  85 C). The 4/10 units with 170 um rppd needed more headroom than the input gives. The units are
+  now 20/2 with 52 um rppd and keep at least 53.8 mV at every locked and crossed corner. This
+  costs white noise, 3.89 pA/rtHz at the input against 3.27 before, because the shorter
+  degeneration lets more of the sinks' channel noise through. Every sizing that met the margin
+  (W/L 2.5 to 40, resistors 40 to 130 um) gave 3.85 to 3.90 pA/rtHz.
+- The integrator's NMOS cascode xmnc1 sat 32 to 132 mV inside triode, and re-centring the
+  cascode bias could not fix it. With the mirror gate taken straight from the diode node, xmns
+  has only 0.19 V of gate drive at fast corners and 85 C, which must cover the drain voltages of
+  both xmns1 and xmnc1. A 0.2 V level shift (90 kohm with a 0.6 pF bypass, fed by a matched
+  current pair) now sits between the diode node and the mirror gates. The folding sources moved
+  from 85 to 70 uA for headroom. Every OTA device keeps at least 54.9 mV at rest at the eight
+  corners.
+- The comparator's hysteresis came from a cross-coupled load and spread from 0 to 4 mV with
+  mismatch, and a 10% width change moved it from 1 to 13 mV. A current steered into the load nodes
+  scaled with the pair's gm and spread over temperature. The hysteresis is now 1 uA switched into
+  a matched rppd gate resistor while hit is high, 3.3 to 3.9 mV over 30 mismatch samples. A first
+  version with a matching sink on the input pin put the source-sink mismatch into the threshold
+  resistor and stalled transients, and was dropped.
+- The servo's offset at typical was 3.9 mV (1 sigma). Its pair went to 100 um2 and its mirrors to
+  400 um2 with self-cascoded outputs, and a 2.5% wider sense device cancels the systematic part
+  left by the finite gain.
+- The larger servo mirrors left the fast-mode loop with 38 degrees and it rang with a period of
+  about 4 us. A 15 kohm lead resistor in series with the integrating capacitor in fast mode fixed
+  it.
+- With the larger mirrors the baseline drifted 10 to 20 mV below vbl for tens of microseconds
+  after fast mode, because mirror nodes of several pF charged at the fast-mode tail current and
+  relaxed at nanoamps. The fast-mode settling from a rail also grew to 6.9 us at slow_hot and
+  7.6 us at ff, 1.08 V, 85 C.
+- The stability bench's operating point failed at 250 uA in the 20 pC range once the drawn
+  integrator was simulated, and every rppd body of the extracted netlists formed a node that only
+  capacitors touched. The layout scripts drop those capacitors (about 3 fF a resistor) and the
+  static benches shunt every node with 1 Gohm instead of 1 Tohm.
+- The shaper's loop gain has a resonance near 18 kHz, through the closed servo loop, whose phase
+  turned by more than 180 degrees between two points of a 20-point-a-decade sweep. The margin
+  script unwrapped it the wrong way and printed 436 degrees. The loops are now swept at 50 points
+  a decade.
+- A clock source without breakpoints (a smooth 0.5 ns edge from a behavioural source, with 5 fF
+  on the pin) was tried to cut the whole-channel run cost. It ran about 1.6 times slower than the
+  pulse source, so the pulse source stays.
+
+Preamplifier loop at signal current
+-----------------------------------
+
+The stability bench takes the regulation loop at rest and at 50% and 100% of the full-scale peak
+current in both ranges (25 and 50 uA, 250 and 500 uA). At rest it keeps 50 to 51 degrees, but on
+the drawn preamplifier at typical the 2 pC range keeps only 34.6 degrees at half and 25.6 at full
+current, and the 20 pC range has no margin at either point (-252 and -259 degrees). A 20 pC event
+at fast_cold with a 20 ps step rings at the input at about 130 MHz, 196 mV peak to peak, for about
+80 ns, with gear and with trapezoidal integration. The row pm_preamp stays unmet.
+
+At full current the input pole moves to a few hundred MHz and the loop gain becomes the
+regulator's own gain. The input impedance at rest needs about 13 from the regulator at 10 MHz,
+so the regulator still has gain where the 100 nH supply bonds resonate with the chip (130 MHz and
+near 1 GHz). With both bonds shorted the 20 pC points are stable, so the common-gate current
+returning through the bonds, which moves the chip against the detector's ground, closes the
+unstable path. Each attempt below was made on the preamplifier schematic with the detector and
+the bonds, mostly at fast_cold.
+
+1. Shunt and series damping: a capacitor of 0.5 to 2 pF at the regulator output, an input RC
+   snubber of 100 ohm and 10 pF, damped supply decoupling, a 2 to 5 kohm gate resistor, a 200 ohm
+   common-gate source resistor with the snubber, and a series RC from the regulator output to the
+   input. The snubber held the 2 pC range (rest 66.9, full 39.6 degrees), but the 20 pC points
+   stayed negative, and the output capacitor raised the input impedance to 606 ohm.
+2. A soft clamp, a PMOS from the regulator output to vss with its gate on the input, which
+   conducts as the common-gate gate rises with the signal. It fixed the 2 pC range (64.8, 60.3 and
+   60.2 degrees at fast_cold on the channel bench), but the 20 pC points stayed near -240 degrees
+   and the input impedance at slow_hot rose to 327 to 384 ohm, because the clamp's rest current
+   spreads from 0.24 uA at fast_cold to 4.3 uA at slow_hot.
+3. A capacitor from the regulator output to the input, as a lead-lag, alone and with the
+   regulator current raised to 100 to 125 uA. It removed the bond-path crossings. The best version
+   (125 uA load, 64 um regulator, 16 um clamp) reached 61, 46, 40, 61, 27 and 25 degrees at
+   fast_cold with 288 ohm at slow_hot, and the cleanest (100 uA, no clamp) 58, 42, 36, 57, 21 and 16
+   degrees with 289 ohm. Extraction adds about 20 ohm, so neither leaves room under 300 ohm, and
+   neither reaches 45 degrees in the 20 pC range. A variant that kept the lead network still rang
+   at 119 mV peak to peak for about 30 ns.
+
+The regulator's gain has to fall by at least two with the signal current, in a way that holds
+over the corners, for example through a current comparator on a mirror copy that adds
+conductance at the regulator output above a threshold. That is not built.

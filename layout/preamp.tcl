@@ -287,7 +287,8 @@ foreach unit $order {
     set x [expr {$sink_left + ($index + 0.5) * $sink_pitch}]
     set name $unit
     if {$unit eq "dummy"} {set name "sd$index"}
-    fet $name nmos 5 2 4 $x $yn
+    set finger [expr {[string match so* $unit] ? 4.25 : 5}]
+    fet $name nmos $finger 2 4 $x $yn
     gatebar $name top
     set ysource [strap $name -1.0 [evens 4]]
     set ydrain [strap $name 1.0 [odds 4] [pad $name 0]]

@@ -91,16 +91,16 @@ xmsw10 tpd10 rangeb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=12p as=12p pd=80.
 xmswo tpo vss vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=12p as=12p pd=80.6u ps=80.6u $ always on, matches the switched units
 
 * output sink, ten units in the 2 pc range and one in the 20 pc range
-xmso1 out ibn sso1 vss sg13_lv_nmos w=20u l=2u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 40 um2 unit, wide so vdsat stays near 0.13 v
-xmso2 out gsink sso2 vss sg13_lv_nmos w=20u l=2u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 40 um2 unit, wide so vdsat stays near 0.13 v
-xmso3 out gsink sso3 vss sg13_lv_nmos w=20u l=2u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 40 um2 unit, wide so vdsat stays near 0.13 v
-xmso4 out gsink sso4 vss sg13_lv_nmos w=20u l=2u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 40 um2 unit, wide so vdsat stays near 0.13 v
-xmso5 out gsink sso5 vss sg13_lv_nmos w=20u l=2u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 40 um2 unit, wide so vdsat stays near 0.13 v
-xmso6 out gsink sso6 vss sg13_lv_nmos w=20u l=2u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 40 um2 unit, wide so vdsat stays near 0.13 v
-xmso7 out gsink sso7 vss sg13_lv_nmos w=20u l=2u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 40 um2 unit, wide so vdsat stays near 0.13 v
-xmso8 out gsink sso8 vss sg13_lv_nmos w=20u l=2u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 40 um2 unit, wide so vdsat stays near 0.13 v
-xmso9 out gsink sso9 vss sg13_lv_nmos w=20u l=2u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 40 um2 unit, wide so vdsat stays near 0.13 v
-xmso10 out gsink sso10 vss sg13_lv_nmos w=20u l=2u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 40 um2 unit, wide so vdsat stays near 0.13 v
+xmso1 out ibn sso1 vss sg13_lv_nmos w=17u l=2u ng=4 ad=5.1p as=5.1p pd=34.6u ps=34.6u $ narrower than an input unit, whose drain sits 0.45 v lower, so the dc residue stays under 1 ua
+xmso2 out gsink sso2 vss sg13_lv_nmos w=17u l=2u ng=4 ad=5.1p as=5.1p pd=34.6u ps=34.6u $ narrower than an input unit, whose drain sits 0.45 v lower, so the dc residue stays under 1 ua
+xmso3 out gsink sso3 vss sg13_lv_nmos w=17u l=2u ng=4 ad=5.1p as=5.1p pd=34.6u ps=34.6u $ narrower than an input unit, whose drain sits 0.45 v lower, so the dc residue stays under 1 ua
+xmso4 out gsink sso4 vss sg13_lv_nmos w=17u l=2u ng=4 ad=5.1p as=5.1p pd=34.6u ps=34.6u $ narrower than an input unit, whose drain sits 0.45 v lower, so the dc residue stays under 1 ua
+xmso5 out gsink sso5 vss sg13_lv_nmos w=17u l=2u ng=4 ad=5.1p as=5.1p pd=34.6u ps=34.6u $ narrower than an input unit, whose drain sits 0.45 v lower, so the dc residue stays under 1 ua
+xmso6 out gsink sso6 vss sg13_lv_nmos w=17u l=2u ng=4 ad=5.1p as=5.1p pd=34.6u ps=34.6u $ narrower than an input unit, whose drain sits 0.45 v lower, so the dc residue stays under 1 ua
+xmso7 out gsink sso7 vss sg13_lv_nmos w=17u l=2u ng=4 ad=5.1p as=5.1p pd=34.6u ps=34.6u $ narrower than an input unit, whose drain sits 0.45 v lower, so the dc residue stays under 1 ua
+xmso8 out gsink sso8 vss sg13_lv_nmos w=17u l=2u ng=4 ad=5.1p as=5.1p pd=34.6u ps=34.6u $ narrower than an input unit, whose drain sits 0.45 v lower, so the dc residue stays under 1 ua
+xmso9 out gsink sso9 vss sg13_lv_nmos w=17u l=2u ng=4 ad=5.1p as=5.1p pd=34.6u ps=34.6u $ narrower than an input unit, whose drain sits 0.45 v lower, so the dc residue stays under 1 ua
+xmso10 out gsink sso10 vss sg13_lv_nmos w=17u l=2u ng=4 ad=5.1p as=5.1p pd=34.6u ps=34.6u $ narrower than an input unit, whose drain sits 0.45 v lower, so the dc residue stays under 1 ua
 xrso1 sso1 vss vss rppd w=0.5u l=52u $ matches the input sink
 xrso2 sso2 vss vss rppd w=0.5u l=52u $ matches the input sink
 xrso3 sso3 vss vss rppd w=0.5u l=52u $ matches the input sink
