@@ -115,3 +115,106 @@ C1 to C4 from the second.
      - quiet returns high when hit has stayed high for 5 us, so the servo can pull the baseline
        back. A range change is followed by a reset.
      - logic bench with a hit stuck high; the analog recovery is not simulated
+
+Review of the first cut
+-----------------------
+
+The first whole channel was read again with its netlists, its CI results and short simulations
+of its own (operating points at the corners, mismatch operating points, loop gains at signal
+current, short transients). Findings D1 to D8 come from that reading, and E1 to E5 from a reading
+of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - At fast_cold in the 20 pC range the common-gate gm rises about 30 times with the signal,
+       and the regulation loop crosses near the resonance of the detector and the 100 nH bonds.
+       A 20 pC event rings the input at about 140 MHz.
+     - serious
+     - Not fixed. Three attempts (damping, a soft clamp, a lead-lag with more regulator current)
+       are recorded in the design failures. The 2 pC range reaches 60 degrees with a clamp, but
+       no attempt held the 20 pC range and the input impedance together.
+     - stability bench at 0, 50 and 100% of the full-scale peak current in both ranges (row
+       pm_preamp, pending); fine-step transient at fast_cold recorded in the README
+   * - D2
+     - Twelve typical mismatch samples put the servo's settled baseline 5.2 mV below to 6.3 mV
+       above vbl, against 3 mV at 3 sigma for servo and comparator together.
+     - serious
+     - Servo pair 100 um2 and mirrors 400 um2 with self-cascoded outputs, comparator pair
+       80 um2, hysteresis from a switched 1 uA into a matched gate resistor.
+     - threshold bench, 30 samples at typical (row threshold_offset) and nominal at every corner
+       (rows threshold_offset_corners, hysteresis); ratio bench with 5% events
+   * - D3
+     - The servo's precharge fired only for supply ramps faster than about 6 us, and its replica
+       left the baseline 4 to 35 mV off vbl, worst at slow_hot.
+     - serious
+     - The precharge is gone and rst_n is the only start signal. The fast mode settles from any
+       state, and the feed-forward plate is tied to a divider in normal mode.
+     - channel bench from a 10 us supply ramp at every corner; settling sweep of make crossed
+   * - D4
+     - The gate switch that joined the nine switched diode gates raised the 20 pC range gain to a
+       ratio of 0.107 at slow_cold.
+     - serious
+     - Every diode gate is tied to the diode node, and the extra units are switched in their
+       source line.
+     - ratio bench, eight samples at every corner (row gain_ratio)
+   * - D5
+     - The input sink units sat 26 mV inside triode at slow_hot.
+     - serious
+     - 20/2 sink units with 52 um rppd keep at least 53.8 mV at the eight corners. The output
+       units are narrower, because their drains sit higher, so the residue stays under 1.1 uA.
+     - sink margins in make crossed (schematic, outside CI)
+   * - D6
+     - The integrator's NMOS cascode sat 33 to 52 mV inside triode and the folding sources came
+       within 13 to 29 mV of it.
+     - minor
+     - A 0.2 V level shift between the mirror's diode node and its gates, and the folding
+       current down to 70 uA. Every OTA device keeps 54.9 mV at rest.
+     - device margins in make crossed; transfer bench INL at the slow corners
+   * - D7
+     - The whole CI took 31 to 35 minutes, and one transfer run 9 minutes, before the drawn blocks.
+     - serious
+     - The settling count is 193 clocks instead of 250, the benches release reset 1 us after the
+       supply ramp and start their events as soon as both baselines are taken.
+     - CI times in the README
+   * - D8
+     - Supply power is unmeasured with the logic.
+     - serious
+     - Not built yet. The plan takes the analog channel's supply from its whole-channel run and
+       the sequencer's from its cells on a supply of their own, together with the logic's flow.
+     - power bench (row power, pending)
+   * - E1
+     - The plan let the fast mode end with rst_n, which could release a 70 mV baseline step after a
+       range change.
+     - serious
+     - The settling count covers the fast mode's worst settling from any state at every corner.
+     - settling sweep (make crossed); logic bench
+   * - E2
+     - The threshold budget left 1 mV, two sigma of the shaper noise, under a 19 mV pulse.
+     - serious
+     - Hysteresis 3 to 4 mV, offsets at most 2.5 mV including their mean.
+     - threshold bench
+   * - E3
+     - The decks needed about 223 CPU-minutes before the extracted blocks, the flow and the faults.
+     - serious
+     - Settling shortened and each deck cut to its events.
+     - CPU table in the README
+   * - E4
+     - Clocking the sequencer's cells through its whole settling count costs about 27 minutes.
+     - serious
+     - Not built yet. The plan takes the logic's supply over a short reset and the first
+       microsecond of counting.
+     - power bench (row power, pending)
+   * - E5
+     - A CI row on the sinks' margins through device probes would void the runs on the extracted
+       preamplifier, because extracted devices are renumbered.
+     - serious
+     - The margins are printed on the schematic outside CI.
+     - make crossed

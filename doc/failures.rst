@@ -130,6 +130,13 @@ Corners and mismatch
 - The servo's offset at typical was 3.9 mV (1 sigma). Its pair went to 100 um2 and its mirrors to
   400 um2 with self-cascoded outputs, and a 2.5% wider sense device cancels the systematic part
   left by the finite gain.
+- With the 20/2 sink units the preamplifier's output sank 1.2 to 2.3 uA more than its mirror gave
+  in the 2 pC range, because the output sinks' drains sit about 0.45 V above the input sinks'
+  and channel-length modulation at L = 2 um adds about 14%. That used up the servo's range, and
+  at slow_hot the baseline never came under the threshold after reset, so the 2 pC range held no
+  event. The output sink units are now 17 um wide against 20 um for the input units, which
+  leaves -0.28 to 0.76 uA at the eight corners in the 2 pC range and -0.03 to 1.11 uA in the 20 pC
+  range (schematic, the preamplifier with its output held at vri).
 - The larger servo mirrors left the fast-mode loop with 38 degrees and it rang with a period of
   about 4 us. A 15 kohm lead resistor in series with the integrating capacitor in fast mode fixed
   it.

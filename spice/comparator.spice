@@ -10,8 +10,8 @@ xmt tail vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ad=7.2p as=7.2p pd=48.6u ps=
 * input pair behind matched gate resistors
 xri in gi vss rppd w=1u l=12.7u $ 3.5 mv of hysteresis with 1 ua
 xrt thr gt vss rppd w=1u l=12.7u $ matches xri, carries no current
-xm1 a gi tail vdd sg13_lv_pmos w=80u l=1u ng=16 ad=24p as=24p pd=160.6u ps=160.6u $ 80 um2 for offset, near weak inversion for gm
-xm2 b gt tail vdd sg13_lv_pmos w=80u l=1u ng=16 ad=24p as=24p pd=160.6u ps=160.6u $ matches xm1
+xm1 a gi tail vdd sg13_lv_pmos w=160u l=1u ng=32 ad=48p as=48p pd=320.6u ps=320.6u $ 160 um2, so the offset with the servo stays under 2.5 mv at 3 sigma
+xm2 b gt tail vdd sg13_lv_pmos w=160u l=1u ng=32 ad=48p as=48p pd=320.6u ps=320.6u $ matches xm1
 
 * load with positive feedback below latching
 xm3 a a vss vss sg13_lv_nmos w=3u l=6u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u $ long, low gm/i so its mismatch refers weakly to the input

@@ -5,7 +5,7 @@
 * bias
 xmb ibn ibn vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=6p as=6p pd=40.6u ps=40.6u $ 10 ua diode, large area for low 1/f
 xmr1 pref ibn vss vss sg13_lv_nmos w=3.3u l=4u ng=1 ad=0.99p as=0.99p pd=7.2u ps=7.2u $ 1.15 ua for the source reference, long for low 1/f
-xmr2 pref2 ibn vss vss sg13_lv_nmos w=2.65u l=4u ng=1 ad=0.795p as=0.795p pd=5.9u ps=5.9u $ 1 ua for the transconductor tails
+xmr2 pref2 ibn vss vss sg13_lv_nmos w=2.65u l=4u ng=1 ad=0.795p as=0.795p pd=5.9u ps=5.9u $ 1 ua for the sense tail reference
 
 * correction source, degenerated for low noise
 xrd1 vdd d1 vss rppd w=0.5u l=58.2u $ reference degeneration, unit 1 of 9
@@ -46,75 +46,100 @@ xrn4 n3 n4 vss rppd w=0.5u l=58.2u $ sink degeneration, unit 4 of 5
 xrn5 n4 vss vss rppd w=0.5u l=58.2u $ sink degeneration, unit 5 of 5
 
 * sense transconductor
-* the nmos mirrors are self-cascoded because a single device at a few na has little
+* the nmos and pmos mirrors are self-cascoded because a single device at a few na has little
 * output resistance in this process and the servo offset would reach several mv.
 xpd2 pref2 pref2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ 1 ua tail reference
-xtn tail pref2 vdd vdd sg13_lv_pmos w=0.3u l=16u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ about 8 na normal tail, sets the slow time constant
-xtf ftail pref2 vdd vdd sg13_lv_pmos w=36u l=1u ng=9 ad=10.8p as=10.8p pd=72.6u ps=72.6u $ 9 ua fast tail, 9x the reference, sets the start-up slew
-xsf tail fastb ftail vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ fast tail switch
-xp1 a1 sense tail vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ input pair, weak inversion in normal mode
-xp2 a2 vbl tail vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ matches xp1
-xn3 a1 a1 s3 vss sg13_lv_nmos w=16u l=1u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ sense side diode, self-cascode top
-xn3b s3 a1 vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ self-cascode bottom
-xn4 a2 a2 s4 vss sg13_lv_nmos w=16u l=1u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ reference side diode, self-cascode top
-xn4b s4 a2 vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ self-cascode bottom
-xn5 a3 a2 s5 vss sg13_lv_nmos w=16u l=1u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ matches xn4
-xn5b s5 a2 vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ matches xn4b
-xp7 a3 a3 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ output mirror diode
-xp8 out a3 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ matches xp7
-xn6 out a1 s6 vss sg13_lv_nmos w=16u l=1u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ matches xn3
-xn6b s6 a1 vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ matches xn3b
+xtn tail pref2 vdd vdd sg13_lv_pmos w=0.3u l=16u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ about 8 na in both modes, sets the slow time constant
+* xp1 is 2.5% wider than xp2. The skew cancels the systematic offset left by the finite
+* transconductor gain, which otherwise holds the baseline about 0.7 mv below vbl at typical.
+xp1 a1 sensed tail vdd sg13_lv_pmos w=20.5u l=5u ng=4 ad=6.15p as=6.15p pd=41.6u ps=41.6u $ 100 um2 for offset, w/l of 4 keeps weak inversion
+xp2 a2 vbl tail vdd sg13_lv_pmos w=20u l=5u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 100 um2 for offset, w/l of 4 keeps weak inversion
+xn3 a1 a1 s3 vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u $ sense side diode, self-cascode top
+xn3b s3 a1 vss vss sg13_lv_nmos w=10u l=40u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ self-cascode bottom, 400 um2 for offset
+xn4 a2 a2 s4 vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u $ reference side diode, self-cascode top
+xn4b s4 a2 vss vss sg13_lv_nmos w=10u l=40u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ self-cascode bottom, 400 um2 for offset
+xn5 a3 a2 s5 vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u $ matches xn4
+xn5b s5 a2 vss vss sg13_lv_nmos w=10u l=40u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ matches xn4b
+xp7 a3 a3 s7 vdd sg13_lv_pmos w=20u l=1u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ output mirror diode, self-cascode top
+xp7b s7 a3 vdd vdd sg13_lv_pmos w=20u l=10u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ self-cascode bottom, 200 um2 for offset
+xp8 loop_out a3 s8 vdd sg13_lv_pmos w=20u l=1u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ matches xp7
+xp8b s8 a3 vdd vdd sg13_lv_pmos w=20u l=10u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ matches xp7b
+xn6 loop_out a1 s6 vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u $ matches xn3
+xn6b s6 a1 vss vss sg13_lv_nmos w=10u l=40u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ matches xn3b
 
-* integration switch, closed when quiet or fast is high
-xtgn out en loop_out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum size for low injection
-xtgp out enb loop_out vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ minimum size for low injection
-xci loop_out vss cap_cmim w=141u l=141u $ integrating capacitor
+* sense input, tied to vbl whenever quiet is low
+* the pair then stays balanced at its own bias through fast mode, holds and events, so no mirror
+* node has to recover afterwards and the output can stay on the capacitor.
+xsin sense quiet sensed vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ shaper output while quiet
+xsip sense quietb sensed vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ shaper output while quiet
+xsbn vbl quietb sensed vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ vbl otherwise
+xsbp vbl quiet sensed vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ vbl otherwise
 
-* power-up precharge
-* a fast supply ramp lifts porx through xcpor. for about 2 us after the ramp loop_out is tied to vrep, a scaled copy
-* of the sink near its settled gate voltage, and the integration switch is held open while the channel recovers.
-* slow ramps never trip it and rely on fast-mode slewing alone.
-xcpor vdd porx cap_cmim w=36.8u l=36.8u $ 2 pf, 4 us with xrpor
-xrpor porx vss vss rppd w=0.5u l=3880u $ 2 mohm
-xl11 porb porx vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
-xl12 porb porx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter
-xl13 pord porb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
-xl14 pord porb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter
-xpr rps pref2 vdd vdd sg13_lv_pmos w=68u l=1u ng=17 ad=20.4p as=20.4p pd=136.6u ps=136.6u $ puts vrep near the settled loop_out, trimmed at typical
-xprs rps porb vrep vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ replica enable
-xnr vrep vrep srn vss sg13_lv_nmos w=160u l=2u ng=20 ad=48p as=48p pd=320.6u ps=320.6u $ 10x xns, low impedance for 30 pf
-xrr1 srn vss vss rppd w=0.5u l=58.2u $ replica degeneration, 1 of 2 in parallel
-xrr2 srn vss vss rppd w=0.5u l=58.2u $ replica degeneration, 2 of 2 in parallel
-xpcn vrep pord loop_out vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ precharge switch
-xpcp vrep porb loop_out vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ precharge switch
+* fast transconductor
+xmr3 fref0 ibn vss vss sg13_lv_nmos w=6.6u l=4u ng=1 ad=1.98p as=1.98p pd=13.8u ps=13.8u $ 2.5 ua fast reference, 2.5x xmr2
+xsr3 fref fastd fref0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ fast reference switch
+xfd fref fref vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u $ fast reference diode
+xfo fref fastd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ holds the fast tail off in normal mode
+xft ftail fref vdd vdd sg13_lv_pmos w=150u l=1u ng=15 ad=45p as=45p pd=300.6u ps=300.6u $ 37.5 ua, 15x the diode, slews the integrating capacitor
+xfp1 fc1 sense fs1 ftail sg13_lv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u $ 40 um2 for about 1 mv of offset, weak inversion
+xfp2 fc2 vbl fs2 ftail sg13_lv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u $ matches xfp1
+xfr1 ftail fs1 vss rppd w=0.5u l=3u $ 1.5 kohm, sets the fast loop gain together with xrz
+xfr2 ftail fs2 vss rppd w=0.5u l=3u $ matches xfr1
+xfc1 fa1 vss fc1 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6p as=6p pd=40.6u ps=40.6u $ pair cascode, equal pair drains
+xfc2 fout vss fc2 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6p as=6p pd=40.6u ps=40.6u $ pair cascode, equal pair drains
+* the mirror is self-cascoded because fout settles near 0.22 v, where a simple mirror has too
+* little output resistance and the fast loop gain would leave several mv of error.
+xfn1 fa1 fa1 fm1 vss sg13_lv_nmos w=200u l=0.5u ng=4 ad=60p as=60p pd=400.6u ps=400.6u $ self-cascode top, weak inversion for low headroom
+xfn1b fm1 fa1 vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=6p as=6p pd=40.6u ps=40.6u $ self-cascode bottom, 80 um2 for offset
+xfn2 fout fa1 fm2 vss sg13_lv_nmos w=200u l=0.5u ng=4 ad=60p as=60p pd=400.6u ps=400.6u $ matches xfn1
+xfn2b fm2 fa1 vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=6p as=6p pd=40.6u ps=40.6u $ matches xfn1b
+* the output switch is a tee with its middle held on vbl in normal mode. A plain switch with a
+* grounded gate and a node near vss on one side leaks a few na at ff and 85 c, which moves the
+* normal-mode baseline by over 10 mv.
+xfsn fout fastd fmid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ fast output switch
+xfsp fout fastb fmid vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ fast output switch
+xfsn2 fmid fastd loop_out vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ fast output switch, small for low injection
+xfsp2 fmid fastb loop_out vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ fast output switch, small for low injection
+xfh vbl fastb fmid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ holds the tee on vbl
+
+* integrating capacitor
+* the sense transconductor output is never switched. A switched output floats to a rail during
+* holds, and its self-cascode nodes then pour charge onto the capacitor for tens of us.
+xci cint vss cap_cmim w=141u l=141u $ integrating capacitor
+* in fast mode xrz puts a zero near 400 khz in the loop, which holds the fast loop margin above
+* 50 degrees against the shaper poles with its crossover near 600 khz.
+xrz loop_out cint vss rppd w=0.5u l=26u $ 13.4 kohm lead resistor
+xbzn loop_out fastb cint vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ shorts xrz in normal mode
+xbzp loop_out fastd cint vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ shorts xrz in normal mode
 
 * shaper reference feed-forward
 * the shaper's vp filter settles with about 1 us after power-up and pulls sense down by four times its error, too
 * fast for this loop. xrff and xcff copy that filter, and its charging current goes into corr in fast mode.
-* ff floats in normal mode, so a supply change between resets comes back as a short charge step at the next reset.
+* in normal mode ff is held on a divider near the virtual ground, so the next reset starts without a charge step.
 xrff vdd fr vss rppd w=0.5u l=99u $ 51 kohm
 xcff fr ff cap_cmim w=119u l=119u $ 21 pf, with xrff matches the shaper vp filter
 xffn ff fastd corr vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ on-resistance well below xrff at 1.08 v
 xffp ff fastb corr vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ on-resistance well below xrff at 1.08 v
+xrft vdd ffr vss rppd w=0.5u l=1860u $ about 0.44 of vdd
+xrfb ffr vss vss rppd w=0.5u l=2330u $ about 0.56 of vdd, near the virtual ground
+xftn ff fastb ffr vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ holds ff in normal mode
+xftp ff fastd ffr vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ holds ff in normal mode
 
 * switch drivers
-xl1 nq quiet vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ nor pull-up
-xl2 enb fast nq vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ nor pull-up
-xl3 enb quiet nl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ nor pull-down
-xl4 enb fast nl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ nor pull-down
-* the integration switch stays open during the precharge, while the rest of the channel recovers
-xl15 nl porb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ precharge gating
-xl16 enb porb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ precharge gating
-xl5 en enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
-xl6 en enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter
-xl7 fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
-xl8 fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter
-xl9 fastd fastb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
-xl10 fastd fastb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter
+xl1 quietb quiet vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
+xl2 quietb quiet vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter
+xl3 fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
+xl4 fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter
+xl5 fastd fastb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
+xl6 fastd fastb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter
 
 * wiring
-cw_out out vss 3f $ transconductor output
+cw_loop_out loop_out vss 3f $ transconductor output
 cw_loop_in loop_in vss 3f $ sink gate
 cw_corr corr vss 5f $ line to the integrator
 cw_tail tail vss 3f $ pair sources
+cw_sensed sensed vss 3f $ steering switches to xp1
+cw_fout fout vss 5f $ fast output to its switches
+cw_fmid fmid vss 2f $ between the output switches
+cw_ftail ftail vss 5f $ fast pair sources
 .ends
