@@ -4,7 +4,7 @@ settling: fast-mode settling of the servo from either rail and across range chan
 .option reltol=1e-4 rshunt=1e12
 
 xcore in range iref thr out vbl hit ta_v ta_i ra tb_v tb_i rb park quiet fast
-+ pre_loop pre_loop io io so so srv_loop srv_loop out trk_loop trk_loop vdd vss channel_core
++ pre_loop pre_loop io io so so srv_loop srv_loop out trk_loop trk_loop vg vdd vss channel_core
 .ic v(xcore.xservo.cint)={start_level*vdd}
 
 * supply and reference
@@ -47,7 +47,7 @@ save v(so) v(vbl)
 foreach level 0.01 0.99
   alterparam start_level = $level
   reset
-  tran 10n 24u
+  tran 10n 24u 0 5n
   let shaper = v(so)
   meas tran level_low avg shaper from=7.5u to=8u
   meas tran level_high avg shaper from=15.5u to=16u
@@ -63,7 +63,9 @@ foreach level 0.01 0.99
   let down_ns = 1e9*(time_down - 16u)
   meas tran step_peak max deviation_start from=8u to=16u
   let step_mv = 1000*step_peak
+  let start_clocks = ceil((start_ns - 1000)/20)
   echo "settle_from_level_$level"_ns = "$&start_ns"
+  echo "settle_from_level_$level"_clocks = "$&start_clocks"
   echo "settle_range_up_$level"_ns = "$&up_ns"
   echo "settle_range_down_$level"_ns = "$&down_ns"
   echo "range_step_$level"_mv = "$&step_mv"
