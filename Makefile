@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl cells layout logic test channel crossed power-cells signoff clean
+.PHONY: all rtl cells layout pictures logic test channel crossed power-cells signoff clean
 
 all: rtl cells layout
 
@@ -33,6 +33,11 @@ layout: build/layout/preamp.gds build/layout/integrator.gds
 build/layout/%.gds: layout/%.tcl layout/views.tcl
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< < /dev/null
+
+# the layout pictures in doc/ are made here and committed
+pictures: layout
+	$(PYTHON) scripts/layout_png.py build/layout/preamp.gds doc/preamp_layout.png 1400 520
+	$(PYTHON) scripts/layout_png.py build/layout/integrator.gds doc/integrator_layout.png 700 1000
 
 logic:
 	bash scripts/logic_bench.sh

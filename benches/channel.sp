@@ -2,7 +2,7 @@ channel: burst of three events on alternating capacitors from a slow supply ramp
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/pins.inc
-.param supply_start=0 supply_ramp=10u tdet=40.27n
+.param supply_start=0 supply_ramp=10u reset_after_ramp=1u tdet=40.27n
 .include $ROOT/benches/timeline.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 

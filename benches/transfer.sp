@@ -2,7 +2,7 @@ transfer: held amplitude from 5 to 100 percent of each range
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/pins.inc
-.param supply_start=0 supply_ramp=1u tdet=40.27n
+.param supply_start=0 supply_ramp=1u reset_after_ramp=5u tdet=40.27n
 .include $ROOT/benches/timeline.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 
