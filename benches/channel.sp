@@ -10,7 +10,7 @@ vrange range 0 0
 vreset rst_n 0 pwl(0 0 {t_release} 0 {t_release + 0.5n} {vdd})
 
 * each event arrives while the one before it is read
-.param spacing=1.5u
+.param spacing=2u
 .csparam t_baseline={t_ready - 0.1u}
 .csparam t_stop={t_ready + 2 * spacing + 1.2u}
 ievent1 det_current 0 exp(0 {1.0p/tdet} {t_ready} 0.23n {t_ready + 0.5n} 40n)

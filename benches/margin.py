@@ -60,7 +60,12 @@ def phase_margin(rows):
         low, high = abs(rows[index - 1][1]), abs(rows[index][1])
         if low > 1 >= high:
             share = math.log(low) / (math.log(low) - math.log(high))
-            margins.append(180 + unwrapped[index - 1] + share * (unwrapped[index] - unwrapped[index - 1]))
+            found = 180 + unwrapped[index - 1] + share * (unwrapped[index] - unwrapped[index - 1])
+            # a loop broken inside a slower closed loop can gain a full turn of phase lead below its
+            # crossing (the shaper inside the servo), which is no margin
+            while found > 180:
+                found -= 360
+            margins.append(found)
     if not margins:
         raise MarginError("loop gain never falls through one")
     return min(margins)

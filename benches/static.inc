@@ -2,8 +2,8 @@
 .param supply_start=1 supply_ramp=1u
 
 * the servo's high-gain dc loop needs a shunt on every node for the operating point to converge, and
-* 1e12 left the 20 pC range at signal current without one
-.option rshunt=1e9
+* 1e12 left the 20 pC range at signal current without one, and 1e9 slow_cold
+.option rshunt=1.5e9
 xcore in range iref thr lo_buffer vbl hit ta_v ta_i ra tb_v tb_i rb park quiet fast
 + lo_preamp li_preamp lo_integrator li_integrator lo_shaper li_shaper lo_servo li_servo li_buffer
 + lo_track li_track vg vdd vss channel_core

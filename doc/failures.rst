@@ -148,10 +148,14 @@ Corners and mismatch
   integrator was simulated, and every rppd body of the extracted netlists formed a node that only
   capacitors touched. The layout scripts drop those capacitors (about 3 fF a resistor) and the
   static benches shunt every node with 1 Gohm instead of 1 Tohm.
-- The shaper's loop gain has a resonance near 18 kHz, through the closed servo loop, whose phase
-  turned by more than 180 degrees between two points of a 20-point-a-decade sweep. The margin
-  script unwrapped it the wrong way and printed 436 degrees. The loops are now swept at 50 points
-  a decade.
+- The margin script printed 431 to 436 degrees for the shaper. Its loop gain, broken inside the
+  closed servo loop, gains a full turn of phase lead through a resonance near 18 kHz, and a sweep
+  of 200 points a decade showed the same turn, so it is not a sampling fault. A margin above 180
+  degrees is now taken modulo 360. The loops are swept at 50 points a decade.
+- The static benches found no operating point at slow_cold with the node shunt at 1 Gohm, and a
+  100 Mohm shunt converged with the baseline 160 mV off, because the servo's few nanoamps could no
+  longer hold its capacitor. A 2 Gohm shunt converged in the 2 pC range with the baseline 3.7 mV
+  above vbl but not in the 20 pC range, and 1.5 Gohm converged in both.
 - A clock source without breakpoints (a smooth 0.5 ns edge from a behavioural source, with 5 fF
   on the pin) was tried to cut the whole-channel run cost. It ran about 1.6 times slower than the
   pulse source, so the pulse source stays.
@@ -195,3 +199,22 @@ the bonds, mostly at fast_cold.
 The regulator's gain has to fall by at least two with the signal current, in a way that holds
 over the corners, for example through a current comparator on a mirror copy that adds
 conductance at the regulator output above a threshold. That is not built.
+
+Whole channel at the corners
+----------------------------
+
+- With reset released 1 us after a 1 us supply ramp, the baseline swung through the threshold for
+  about 2 us at slow_hot while the preamplifier and the references settled, the settling count
+  restarted, and the benches' first events fell into it. The benches with a fast ramp now hold
+  reset 5 us after it.
+- After power-up the baseline at slow_cold and slow_hot creeps up by about 8 mV within 12 us of
+  the fast mode's end (from 294.5 to 304.2 mV before successive events at slow_cold), while the
+  servo is frozen for most of a burst. The fast mode ends 2 to 5 mV above vbl, and once the
+  baseline is near the falling trip point (8.9 mV above vbl) hit stays high after an event and the
+  2 pC range holds nothing more. In the 20 pC range, after a range change, the same drift is
+  slower and every event is held. Removing the servo's 9x reference copy, whose mismatch shifts
+  the correction source between fast and normal mode, was tried and made slow_cold worse (no
+  event held in the 2 pC range), so it was put back. This is still open.
+- Events 1.5 us apart in the channel bench lost the second event at typical, because the shaper
+  had not fallen under the falling trip point 1.5 us after a 1 pC event. The bench's events are
+  2 us apart again.

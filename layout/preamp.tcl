@@ -1,3 +1,5 @@
+source layout/views.tcl
+
 proc um {value} {return [format %.3fum $value]}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -541,51 +543,5 @@ select top cell
 drc check
 drc catchup
 puts "magic drc: [drc list count total]"
-gds write build/layout/preamp.gds
-
-# Magic leaves the EXTBlock layer (111/0) out of its rppd cells, so klayout adds one box over each resistor.
-set script [open build/layout/extblock.py w]
-puts $script {import pya
-layout = pya.Layout()
-layout.read(gds)
-layer = layout.layer(111, 0)
-for box in boxes.split(","):
-    layout.top_cell().shapes(layer).insert(pya.DBox(*map(float, box.split())))
-layout.write(gds)}
-close $script
-exec klayout -b -r build/layout/extblock.py -rd gds=build/layout/preamp.gds -rd boxes=[join $blocks ,]
-
-# netlist for simulation: Magic writes one transistor a finger, so parallel fingers are merged back into one device each
-flatten -nolabels preamp_flat
-load preamp_flat
-pins
-cd build/layout
-extract do local
-extract no resistance
-extract do aliases
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice merge aggressive
-ext2spice -o preamp.spice
-foreach file [glob *.ext] {file delete $file}
-set netlist [open preamp.spice]
-set lines [split [string map {preamp_flat preamp} [read $netlist]] "\n"]
-close $netlist
-
-# Magic gives every rppd body a node of its own that only capacitors touch, which makes the operating
-# point singular, so the capacitors of such nodes are dropped (about 3 fF a resistor).
-set connected {vdd vss in out range loop_out loop_in ibn}
-foreach line $lines {
-    if {[string match X* $line]} {lappend connected {*}[lrange $line 1 4]}
-}
-set netlist [open preamp.spice w]
-foreach line $lines {
-    if {[string match C* $line] && ([lindex $line 1] ni $connected || [lindex $line 2] ni $connected)} {continue}
-    puts $netlist $line
-}
-close $netlist
-cd ../..
+write_views preamp {vdd vss in out range loop_out loop_in ibn} $blocks
 quit -noprompt

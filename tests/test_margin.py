@@ -92,6 +92,22 @@ def test_band_pass_loop_judged_at_its_falling_crossing():
     assert margin.phase_margin(rows) == pytest.approx(expected_margin, abs=1)
 
 
+def test_phase_lead_of_a_full_turn_is_no_margin():
+    # the phase rises through 180 degrees at high gain, then falls to -106 (wrapped) at the crossing
+    rows = []
+    for step in range(0, 201):
+        frequency = 10 ** (step / 20)
+        magnitude = 100.0 / (1 + frequency / 1e5)
+        phase = 254 * min(1.0, step / 100)
+        rows.append((frequency, magnitude * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase)))))
+    assert margin.phase_margin(rows) == pytest.approx(74, abs=1)
+    # the same phase reached by falling stays a negative margin
+    falling = [(frequency, abs(value) * complex(math.cos(math.radians(-466 * min(1.0, step / 100))),
+                                                math.sin(math.radians(-466 * min(1.0, step / 100)))))
+               for step, (frequency, value) in enumerate(rows)]
+    assert margin.phase_margin(falling) == pytest.approx(-286, abs=1)
+
+
 def unilateral_files(folder, gain, poles, name="preamp"):
     """Write both injections for an amplifier with zero output and infinite input impedance."""
     voltage = ["frequency v(lo) v(lo) v(li) v(li)"]

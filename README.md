@@ -26,7 +26,51 @@ buffer drives off the channel while the other waits for the next event.
 
 ## Results
 
-RESULTS_TABLE
+The preamplifier and integrator are simulated from their extracted layouts (capacitance only,
+parallel fingers merged), and every other block from its schematic with estimated wire loads.
+Unless marked otherwise, the figures come from `signoff run signoff/channel.toml` in a clean
+clone of commit a2c0e33. "Lost" marks a run in which the channel held no event for that figure.
+A run writes its full table to `build/signoff/channel/spec/table.md`.
+
+| row | limit | typical | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| gain, 2 pC range (mV/pC) | 200 to 300 | 249.0 | lost | lost | 276.2 |
+| gain ratio, 20 pC over 2 pC, 8 samples | 0.095 to 0.105 | 0.1011 to 0.1026 | 0.0961 to 0.1063 | 0.1046 to 0.1092, one sample lost | 0.1014 to 0.1033 on 4 samples |
+| INL, 2 pC range (% FS) | at most 2.5 | 0.44 | lost | lost | 0.53 |
+| INL, 20 pC range (% FS) | at most 2.5 | 0.41 | 1.29 | 1.00 | 0.20 |
+| ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.23 | 2.43 (1) | 2.55 | 2.00 |
+| Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 176 / 173 | (2) | 226 / 222 | 149 / 146 |
+| peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 316 / 297 | lost / 327 | lost / 347 | 265 / 248 |
+| held error of a burst (%) | at most 20 | 2.0 (3) | lost | lost | 9.4 |
+| threshold offset, servo and comparator (mV) | -2.5 to 2.5 | 0.10, 3 sigma of 30 samples 1.99 | 0.15 | -0.81 | -0.09 |
+| comparator hysteresis (mV) | 3 to 4 | 3.62 | 3.38 | 3.44 | 3.67 |
+| phase margin, preamplifier with detector, worst of six currents (deg) | at least 45 | -241.7 | (2) | -214.5 | -256.9 |
+| phase margin, preamplifier at rest (deg) | | 48.9 | (2) | 51.8 | 47.7 |
+| phase margin, integrator (deg) | at least 45 | 71.7 | (2) | 76.2 | 68.6 |
+| phase margin, shaper (deg) | at least 45 | 75.4 (4) | (2) | 80.8 | 71.0 (4) |
+| phase margin, hold buffer parked, 2 pF (deg) | at least 45 | 58.7 | (2) | 57.1 | 57.1 |
+| phase margin, servo loop (deg) | at least 45 | 91.1 | (2) | 95.8 | 88.5 |
+| phase margin, vtrk buffer (deg) | at least 45 | 100.6 | (2) | 103.6 | 98.7 |
+| droop over 10 us at 85 C (mV) | stretch, at most 5 | 1.01 | 0.17 | 0.17 | 5.55 |
+| supply power, analog channel (mW) | at most 2 for the whole channel | 1.01 | | | |
+
+(1) From `signoff sim signoff/channel.toml noise --corner slow_cold` on the working tree with the
+static benches' node shunt at 1 Gohm, because that run found no operating point at slow_cold.
+(2) The static benches found no operating point at slow_cold in that run. The node shunt is now
+1.5 Gohm, with which the zin bench's operating points at slow_cold converge in both ranges.
+(3) From the channel bench with its events 2 us apart. With 1.5 us the second event arrived
+before hit had fallen from the first and was lost.
+(4) The margin script printed 435.4 and 431.0 degrees, a full turn of phase lead that the shaper's
+loop gains below its crossing through the closed servo loop. The script now takes such a margin
+modulo 360, and the figures shown are from the same data.
+
+A 20 pC event at fast_cold with a 20 ps step rings at the input at about 130 MHz, 196 mV peak to
+peak, for about 80 ns, with gear and with trapezoidal integration (a preamplifier deck with the
+detector, the bonds and the integrator as load, schematic). The preamplifier's loop is unstable
+at full current in the 20 pC range, and the attempts to fix it are in doc/failures.rst.
+
+Every row still unmet, and every part of the specification not built yet, is listed with its
+reason in `signoff/pending`, which CI prints.
 
 ## Layout
 
