@@ -38,8 +38,8 @@ A run writes its full table to `build/signoff/channel/spec/table.md`.
 | gain ratio, 20 pC over 2 pC, 8 samples | 0.095 to 0.105 | 0.1011 to 0.1026 | 0.0961 to 0.1063 | 0.1046 to 0.1092, one sample lost | 0.1014 to 0.1033 on 4 samples |
 | INL, 2 pC range (% FS) | at most 2.5 | 0.44 | lost | lost | 0.53 |
 | INL, 20 pC range (% FS) | at most 2.5 | 0.41 | 1.29 | 1.00 | 0.20 |
-| ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.23 | (2) | 2.55 | 2.00 |
-| Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 176 / 173 | (2) | 226 / 222 | 149 / 146 |
+| ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.23 | 2.31 (1) | 2.55 | 2.00 |
+| Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 176 / 173 | 162 / 157 (1) | 226 / 222 | 149 / 146 |
 | peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 316 / 297 | lost / 327 | lost / 347 | 265 / 248 |
 | held error of a burst (%) | at most 20 | 2.0 (3) | lost | lost | 9.4 |
 | threshold offset, servo and comparator (mV) | -2.5 to 2.5 | 0.10, 3 sigma of 30 samples 1.99 | 0.15 | -0.81 | -0.09 |
@@ -54,6 +54,8 @@ A run writes its full table to `build/signoff/channel/spec/table.md`.
 | droop over 10 us at 85 C (mV) | stretch, at most 5 | 1.01 | 0.17 | 0.17 | 5.55 |
 | supply power, analog channel (mW) | at most 2 for the whole channel | 1.01 | | | |
 
+(1) From the clean-clone CI run of the following commit, whose static benches shunt every node with
+1.5 Gohm.
 (2) The static benches found no operating point at slow_cold in that run. The node shunt is now
 1.5 Gohm, with which the zin bench's operating points at slow_cold converge in both ranges.
 (3) From the channel bench with its events 2 us apart. With 1.5 us the second event arrived
