@@ -41,7 +41,7 @@ A run writes its full table to `build/signoff/channel/spec/table.md`.
 | ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.23 | 2.31 (1) | 2.55 | 2.00 |
 | Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 176 / 173 | 162 / 157 (1) | 226 / 222 | 149 / 146 |
 | peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 316 / 297 | lost / 327 | lost / 347 | 265 / 248 |
-| held error of a burst (%) | at most 20 | 2.0 (3) | lost | lost | 9.4 |
+| held error of a burst (%) | at most 20 | 2.0 (3) | 16.2 (1) | lost | 9.4 |
 | threshold offset, servo and comparator (mV) | -2.5 to 2.5 | 0.10, 3 sigma of 30 samples 1.99 | 0.15 | -0.81 | -0.09 |
 | comparator hysteresis (mV) | 3 to 4 | 3.62 | 3.38 | 3.44 | 3.67 |
 | phase margin, preamplifier with detector, worst of six currents (deg) | at least 45 | -241.7 | (2) | -214.5 | -256.9 |
