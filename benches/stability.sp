@@ -5,10 +5,14 @@ stability: loop gain at each break with the detector attached and the buffer par
 .param range_select=0 signal=0
 
 * steady signal current
-* The integrator cannot hold the mirrored dc current of a steady signal, so a bench source returns it
-* at the virtual ground, as the detector source draws it at the input.
+* The integrator cannot hold the mirrored dc current of a steady signal, so the bench returns it at
+* the virtual ground, as the detector source draws it at the input. The return is 10 kohm from a source
+* set for that current at vri, because an ideal current source there leaves Newton no path to the
+* operating point at the 20 pC range's currents. It is open at rest, where every loop is taken.
 isignal det_current 0 dc {signal}
-ireturn vg vss dc {signal*(1-0.9*range_select)}
+rreturn vg vreturn {signal > 0 ? 10k : 1t}
+vreturn vreturn 0 {vri_fraction*vdd - signal*(1-0.9*range_select)*10k}
+.param vri_fraction=0.575
 
 .control
 set num_threads=1

@@ -98,6 +98,14 @@ Channel benches
 - At slow_hot the servo start-up overshoots the threshold until about 7 us, so the channel takes
   its baselines after 12 us and the benches' first events, at 11.5 to 12 us, are lost. This is
   still open.
+- The stability bench found no operating point at the 20 pC range's signal-current points at
+  slow_cold and fast_cold (every stepping method and the transient operating point failed), and
+  ngspice then stopped the deck, so none of the six loops had a figure at those corners. A DC
+  sweep of the signal current walks to the same point without trouble, and the point converges
+  from scratch in 4 s once the return at the virtual ground has a compliance, so the ideal
+  current source that returned the mirrored signal current was the cause. The return is now a
+  10 kohm resistor from a source set for that current at vri. It leaves 1.2 uA to the integrator
+  and moved the typical margins by less than 2 degrees; at rest it is open.
 
 Corners and mismatch
 --------------------
