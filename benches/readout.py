@@ -191,16 +191,42 @@ def amplitudes(data):
 
 
 def peak_time(data, start, stop=None):
-    """Delay of the shaper maximum after an event, searched up to the hold if one is given."""
+    """Delay of the shaper maximum after an event, searched up to the hold if one is given.
+
+    The maximum is refined by a parabola through the largest sample and its neighbours, because
+    the run's time points can be 10 ns apart on a flat top. A maximum on the last sample means the
+    shaper was still rising where the search had to end, so the peak was not seen.
+    """
     time, shaper = data["time"], data["shaper"]
     stop = start + PEAK_WINDOW if stop is None else min(stop, start + PEAK_WINDOW)
-    best_time, best_value = None, -math.inf
-    for moment, value in zip(time, shaper):
-        if start <= moment <= stop and value > best_value:
-            best_time, best_value = moment, value
-    if best_time is None:
+    window = [index for index, moment in enumerate(time) if start <= moment <= stop]
+    if len(window) < 3:
         raise ReadoutError("no shaper samples after an event")
-    return best_time - start
+    best = max(window, key=lambda index: shaper[index])
+    if best == window[-1]:
+        raise ReadoutError(f"the shaper still rises {1e9 * (stop - start):.0f} ns after an event, where the search ends")
+    if best == window[0]:
+        raise ReadoutError("the shaper only falls after an event")
+    # neighbours at distinct times, because a breakpoint can repeat a time point
+    before, after = best - 1, best + 1
+    while before > window[0] and time[before] >= time[best]:
+        before -= 1
+    while after < window[-1] and time[after] <= time[best]:
+        after += 1
+    if not time[before] < time[best] < time[after]:
+        return time[best] - start
+    return vertex((time[before], time[best], time[after]), (shaper[before], shaper[best], shaper[after])) - start
+
+
+def vertex(times, values):
+    """Time of the top of the parabola through three samples, within their span."""
+    (t0, t1, t2), (y0, y1, y2) = times, values
+    denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+    curvature = (t2 * (y1 - y0) + t1 * (y0 - y2) + t0 * (y2 - y1)) / denominator
+    if curvature >= 0:
+        return t1
+    slope = (t2 * t2 * (y0 - y1) + t1 * t1 * (y2 - y0) + t0 * t0 * (y1 - y2)) / denominator
+    return min(max(-slope / (2 * curvature), t0), t2)
 
 
 def fit(points):
@@ -255,13 +281,18 @@ def transfer(data):
     results = amplitudes(data)
     low, high = by_range(results, 0), by_range(results, 1)
     slope, _ = fit(points(low))
-    return {
+    figures = {
         "gain_2pc_mv_per_pc": slope * 1e3 / 1e12,
         "inl_2pc_pct": nonlinearity_pct(points(low), FULL_SCALE[0]),
         "inl_20pc_pct": nonlinearity_pct(points(high), FULL_SCALE[1]),
-        "peak_2pc_ns": worst_peak_ns(data, low, FULL_SCALE[0]),
-        "peak_20pc_ns": worst_peak_ns(data, high, FULL_SCALE[1]),
     }
+    # a peak that cannot be seen leaves its own figure out, so only its row fails
+    for name, chosen, full_scale in (("peak_2pc_ns", low, FULL_SCALE[0]), ("peak_20pc_ns", high, FULL_SCALE[1])):
+        try:
+            figures[name] = worst_peak_ns(data, chosen, full_scale)
+        except ReadoutError as error:
+            print(f"readout: {name}: {error}", file=sys.stderr)
+    return figures
 
 
 def two_point_slope(chosen):

@@ -208,6 +208,24 @@ The regulator's gain has to fall by at least two with the signal current, in a w
 over the corners, for example through a current comparator on a mirror copy that adds
 conductance at the regulator output above a threshold. That is not built.
 
+Peaking time at the corners
+---------------------------
+
+- The peaking time reached 346.8 ns at slow_hot in the 20 pC range against 340 ns. A deck of the
+  channel core alone, compared with an ideal RC shaper driven by the recorded integrator output,
+  showed that the shaper amplifier's closed-loop delay added 20 ns at fast_cold and 40 ns at
+  slow_hot to the RC spread of the kit's rppd and cmim corners. The amplifier now runs at three
+  times the current (250 uA), R2 C2 is 153 ns, and R2 and the divider's lower leg lost one unit
+  each to hold the gain. On that deck every event of a quarter of range or more peaks between
+  222 and 339 ns at the four corners, so the margin is 1 to 2 ns at each end.
+- The transfer bench's peak search ends where the hold opens, and with the first shaper the
+  pulse at slow_hot was still rising there, so the bench printed the hold's time (346.8 ns)
+  where the true peak was 363 ns. A peak that is still rising where the search ends now leaves
+  its figure out, so its row fails, and the peak is refined by a parabola through the largest
+  sample and its neighbours, because the run's time points are up to 10 ns apart.
+- Two trials were rejected: a Miller capacitor of 1.0 pF left 42.4 degrees at fast_cold, and R2
+  of 11 units dropped the gain to 205 mV/pC at slow_hot.
+
 Whole channel at the corners
 ----------------------------
 

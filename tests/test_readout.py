@@ -252,11 +252,44 @@ def test_open_loop_excursion_known_answer(tmp_path):
     assert readout.channel(burst(0.25e12).write(tmp_path))["open_loop_mv"] < 0.5
 
 
-def test_peak_search_stops_at_the_hold(tmp_path):
+def test_peak_still_rising_at_the_hold_is_not_a_figure(tmp_path):
     waves = transfer_waves(0.25e12, 0.025e12, peaks=(450e-9, 450e-9))
     figures = readout.transfer(waves.write(tmp_path))
     # read 500 ns after the start, so the search ends on the rising edge 140 ns before that
-    assert figures["peak_2pc_ns"] == pytest.approx(360, abs=3)
+    assert "peak_2pc_ns" not in figures
+    assert figures["peak_20pc_ns"] == pytest.approx(280, abs=3)
+    assert figures["gain_2pc_mv_per_pc"] == pytest.approx(250, rel=0.01)
+
+
+def pulse(peak, sign=1.0, step=10e-9):
+    start = 1e-6
+    time = [step * index for index in range(300)]
+    shaper = []
+    for moment in time:
+        x = max(moment - start, 0.0) / peak
+        shaper.append(0.3 + sign * 0.2 * x * math.exp(1 - x))
+    return {"time": time, "shaper": shaper}, start
+
+
+def test_peak_between_coarse_samples():
+    # samples every 10 ns put the largest one at 280 ns, 3 ns early
+    data, start = pulse(283e-9)
+    assert readout.peak_time(data, start) == pytest.approx(283e-9, abs=1e-9)
+    data, start = pulse(287e-9)
+    assert readout.peak_time(data, start) == pytest.approx(287e-9, abs=1e-9)
+
+
+def test_peak_of_a_falling_pulse_fails():
+    data, start = pulse(283e-9, sign=-1.0)
+    with pytest.raises(readout.ReadoutError):
+        readout.peak_time(data, start)
+
+
+def test_peak_still_rising_at_the_search_end_fails():
+    data, start = pulse(283e-9)
+    with pytest.raises(readout.ReadoutError):
+        readout.peak_time(data, start, start + 200e-9)
+    assert readout.peak_time(data, start, start + 400e-9) == pytest.approx(283e-9, abs=1e-9)
 
 
 def test_read_is_sampled_before_a_following_reset(tmp_path):
@@ -281,3 +314,11 @@ def test_events_one_and_a_half_us_apart_are_both_found(tmp_path):
     waves.event(13.0e-6, 1.5e-12, 0.375, 1, 0.320)
     found = readout.events(waves.write(tmp_path))
     assert [round(event["charge"] * 1e15) for event in found] == [100, 1500]
+
+
+def test_peak_with_a_repeated_time_point():
+    data, start = pulse(283e-9)
+    index = data["time"].index(min(data["time"], key=lambda moment: abs(moment - start - 280e-9)))
+    data["time"].insert(index, data["time"][index])
+    data["shaper"].insert(index, data["shaper"][index])
+    assert readout.peak_time(data, start) == pytest.approx(283e-9, abs=1e-9)
