@@ -50,22 +50,33 @@ xrn5 n4 vss vss rppd w=0.5u l=58.2u $ sink degeneration, unit 5 of 5
 * output resistance in this process and the servo offset would reach several mv.
 xpd2 pref2 pref2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ 1 ua tail reference
 xtn tail pref2 vdd vdd sg13_lv_pmos w=0.3u l=16u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ about 8 na in both modes, sets the slow time constant
-* xp1 is 2.5% wider than xp2. The skew cancels the systematic offset left by the finite
-* transconductor gain, which otherwise holds the baseline about 0.7 mv below vbl at typical.
-xp1 a1 sensed tail vdd sg13_lv_pmos w=20.5u l=5u ng=4 ad=6.15p as=6.15p pd=41.6u ps=41.6u $ 100 um2 for offset, w/l of 4 keeps weak inversion
+xp1 a1 sensed tail vdd sg13_lv_pmos w=20u l=5u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 100 um2 for offset, w/l of 4 keeps weak inversion
 xp2 a2 vbl tail vdd sg13_lv_pmos w=20u l=5u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ 100 um2 for offset, w/l of 4 keeps weak inversion
 xn3 a1 a1 s3 vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u $ sense side diode, self-cascode top
 xn3b s3 a1 vss vss sg13_lv_nmos w=10u l=40u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ self-cascode bottom, 400 um2 for offset
 xn4 a2 a2 s4 vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u $ reference side diode, self-cascode top
 xn4b s4 a2 vss vss sg13_lv_nmos w=10u l=40u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ self-cascode bottom, 400 um2 for offset
-xn5 a3 a2 s5 vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u $ matches xn4
+xn5 m7 a2 s5 vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u $ matches xn4
 xn5b s5 a2 vss vss sg13_lv_nmos w=10u l=40u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ matches xn4b
-xp7 a3 a3 s7 vdd sg13_lv_pmos w=20u l=1u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ output mirror diode, self-cascode top
+* the pmos mirror gates are driven by a follower from the diode side's drain. Its 1.8 pf would
+* otherwise be charged by the few na of xn5 alone, and every coulomb that moves it after power-up
+* is missing from xp8 and lands on the integrating capacitor long after fast mode has ended.
+xp7 m7 a3 s7 vdd sg13_lv_pmos w=20u l=1u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ output mirror input, self-cascode top
 xp7b s7 a3 vdd vdd sg13_lv_pmos w=20u l=10u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ self-cascode bottom, 200 um2 for offset
+xpf vss m7 a3 a3 sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ small, its gate is the only load on m7
+xpfb a3 pref2 vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.36p as=0.36p pd=3u ps=3u $ 0.3 ua, slews the mirror gates at about 0.17 v/us
 xp8 loop_out a3 s8 vdd sg13_lv_pmos w=20u l=1u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ matches xp7
 xp8b s8 a3 vdd vdd sg13_lv_pmos w=20u l=10u ng=4 ad=6p as=6p pd=40.6u ps=40.6u $ matches xp7b
 xn6 loop_out a1 s6 vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u $ matches xn3
 xn6b s6 a1 vss vss sg13_lv_nmos w=10u l=40u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ matches xn3b
+* in fast mode the nmos mirror gates are held on a replica diode at about 100 times their current.
+* Its shorter channel leaves them 0 to 30 mv above their level, from where they relax together.
+* Left alone they start far below it, where the mirrors carry almost nothing and the loop gain is
+* missing for about 100 us.
+xrs ar pref2 vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 ua, 0.4x xpd2
+xrd ar ar vss vss sg13_lv_nmos w=155u l=4u ng=16 ad=46.5p as=46.5p pd=310.6u ps=310.6u $ short, charges both gates within about 1.5 us
+xas1 a1 fastd ar vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ replica switch
+xas2 a2 fastd ar vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ matches xas1
 
 * sense input, tied to vbl whenever quiet is low
 * the pair then stays balanced at its own bias through fast mode, holds and events, so no mirror
@@ -81,18 +92,27 @@ xsr3 fref fastd fref0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u
 xfd fref fref vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u $ fast reference diode
 xfo fref fastd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ holds the fast tail off in normal mode
 xft ftail fref vdd vdd sg13_lv_pmos w=150u l=1u ng=15 ad=45p as=45p pd=300.6u ps=300.6u $ 37.5 ua, 15x the diode, slews the integrating capacitor
-xfp1 fc1 sense fs1 ftail sg13_lv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u $ 40 um2 for about 1 mv of offset, weak inversion
-xfp2 fc2 vbl fs2 ftail sg13_lv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u $ matches xfp1
+xfp1 fc1 fse fs1 ftail sg13_lv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u $ 40 um2 for about 1 mv of offset, weak inversion
+xfp2 fc2 fvb fs2 ftail sg13_lv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u $ matches xfp1
+* the pair gates are switched, because the tail node falls by about 0.4 v when fast mode ends and
+* its coupling through xfp2 alone would pull vbl down by 8 mv.
+xfin sense fastd fse vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ pair input switch
+xfbn vbl fastd fvb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ matches xfin
+xfio fse fastb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ takes the tail's kick to vss
+xfbo fvb fastb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ matches xfio
 xfr1 ftail fs1 vss rppd w=0.5u l=3u $ 1.5 kohm, sets the fast loop gain together with xrz
 xfr2 ftail fs2 vss rppd w=0.5u l=3u $ matches xfr1
-xfc1 fa1 vss fc1 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6p as=6p pd=40.6u ps=40.6u $ pair cascode, equal pair drains
-xfc2 fout vss fc2 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6p as=6p pd=40.6u ps=40.6u $ pair cascode, equal pair drains
-* the mirror is self-cascoded because fout settles near 0.22 v, where a simple mirror has too
-* little output resistance and the fast loop gain would leave several mv of error.
-xfn1 fa1 fa1 fm1 vss sg13_lv_nmos w=200u l=0.5u ng=4 ad=60p as=60p pd=400.6u ps=400.6u $ self-cascode top, weak inversion for low headroom
-xfn1b fm1 fa1 vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=6p as=6p pd=40.6u ps=40.6u $ self-cascode bottom, 80 um2 for offset
-xfn2 fout fa1 fm2 vss sg13_lv_nmos w=200u l=0.5u ng=4 ad=60p as=60p pd=400.6u ps=400.6u $ matches xfn1
-xfn2b fm2 fa1 vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=6p as=6p pd=40.6u ps=40.6u $ matches xfn1b
+* folded output: fout must span the sink gate range of about 0.36 to 0.8 v, which a pmos pair
+* with a mirror under it cannot reach with gain.
+xfk1 fc1 gmrf vss vss sg13_lv_nmos w=57.5u l=4u ng=6 ad=17.25p as=17.25p pd=115.6u ps=115.6u $ 28.75 ua folding sink, off with the 9x reference copy
+xfk2 fc2 gmrf vss vss sg13_lv_nmos w=57.5u l=4u ng=6 ad=17.25p as=17.25p pd=115.6u ps=115.6u $ matches xfk1
+xfq1 fq1 fcn fc1 vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ 10 ua folded cascode
+xfq2 fout fcn fc2 vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ matches xfq1
+xfm1 fq1 fq1 vdd vdd sg13_lv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ load mirror diode, long for output resistance
+xfm2 fout fq1 vdd vdd sg13_lv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=20.6u ps=20.6u $ matches xfm1
+xfcb fcn fref vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u $ 2.5 ua cascode bias, off with the fast tail
+xfcn fcn fcn vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ strong inversion, 0.48 to 0.55 v
+xfoo fout fastb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ parks fout in normal mode, weak so it cannot pull loop_out while the tee opens
 * the output switch is a tee with its middle held on vbl in normal mode. A plain switch with a
 * grounded gate and a node near vss on one side leaks a few na at ff and 85 c, which moves the
 * normal-mode baseline by over 10 mv.
@@ -138,8 +158,13 @@ cw_loop_out loop_out vss 3f $ transconductor output
 cw_loop_in loop_in vss 3f $ sink gate
 cw_corr corr vss 5f $ line to the integrator
 cw_tail tail vss 3f $ pair sources
+cw_m7 m7 vss 2f $ mirror input to the follower
+cw_ar ar vss 3f $ replica to its switches
 cw_sensed sensed vss 3f $ steering switches to xp1
 cw_fout fout vss 5f $ fast output to its switches
 cw_fmid fmid vss 2f $ between the output switches
 cw_ftail ftail vss 5f $ fast pair sources
+cw_fse fse vss 2f $ pair gate
+cw_fvb fvb vss 2f $ pair gate
+cw_fq1 fq1 vss 3f $ folded side to the load diode
 .ends
