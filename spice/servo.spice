@@ -132,19 +132,6 @@ xrz loop_out cint vss rppd w=0.5u l=26u $ 13.4 kohm lead resistor
 xbzn loop_out fastb cint vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ shorts xrz in normal mode
 xbzp loop_out fastd cint vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ shorts xrz in normal mode
 
-* shaper reference feed-forward
-* the shaper's vp filter settles with about 1 us after power-up and pulls sense down by four times its error, too
-* fast for this loop. xrff and xcff copy that filter, and its charging current goes into corr in fast mode.
-* in normal mode ff is held on a divider near the virtual ground, so the next reset starts without a charge step.
-xrff vdd fr vss rppd w=0.5u l=99u $ 51 kohm
-xcff fr ff cap_cmim w=119u l=119u $ 21 pf, with xrff matches the shaper vp filter
-xffn ff fastd corr vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ on-resistance well below xrff at 1.08 v
-xffp ff fastb corr vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ on-resistance well below xrff at 1.08 v
-xrft vdd ffr vss rppd w=0.5u l=1860u $ about 0.44 of vdd
-xrfb ffr vss vss rppd w=0.5u l=2330u $ about 0.56 of vdd, near the virtual ground
-xftn ff fastb ffr vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ holds ff in normal mode
-xftp ff fastd ffr vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ holds ff in normal mode
-
 * switch drivers
 xl1 quietb quiet vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ inverter
 xl2 quietb quiet vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ inverter

@@ -45,7 +45,9 @@ xrdb9 db8 db9 vss rppd w=1u l=57.9u $ lower leg, unit 9 of 12
 xrdb10 db9 db10 vss rppd w=1u l=57.9u $ lower leg, unit 10 of 12
 xrdb11 db10 db11 vss rppd w=1u l=57.9u $ lower leg, unit 11 of 12
 xrdb12 db11 vbl vss rppd w=1u l=57.9u $ lower leg, unit 12 of 12
-xcd vp vss cap_cmim w=116.1u l=116.1u $ 20.4 pf, 0.92 us with the divider's 45 kohm, the time constant that the servo's feed-forward copies
+* vp reaches the output four times over, so its filter must settle well inside the fast mode after
+* power-up. At 5 pf the divider noise it passes adds about 0.02 fc to the enc.
+xcd vp vss cap_cmim w=58.05u l=58.05u $ 5.1 pf, 0.23 us with the divider's 45 kohm
 
 * bias
 * the amplifier runs at 250 ua because its closed-loop delay adds to the peaking time, and at a
