@@ -2,7 +2,7 @@ power: supply power of the analog channel with the clock running and one full-sc
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/pins.inc
-.param supply_start=0 supply_ramp=1u reset_after_ramp=5u tdet=40.27n
+.param supply_start=0 supply_ramp=1u reset_after_ramp=4u tdet=40.27n
 .include $ROOT/benches/timeline.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 

@@ -1,9 +1,12 @@
 * start-up of the whole-channel benches
 * settle_clocks must equal the sequencer's SETTLE_CYCLES. The two empty holds take 48 clocks after
 * it, and 0.5 us is kept in hand for a hit that restarts the count after a range change.
-.param settle_clocks=193
-* a deck with a 1 us supply ramp holds reset 5 us after it, because the references and the shaper's
-* vp filter settle for several us and the fast mode would hand their drift to the normal mode
+.param settle_clocks=140
+* after a 1 us supply ramp the preamplifier's input comes up 0.7 to 1.4 us later and the shaper output
+* crosses the threshold for about 1.4 us on the way, which would restart the count, so a deck with a
+* fast ramp holds reset 4 us after it
 .param t_release={supply_ramp + reset_after_ramp}
 .param t_startup={(settle_clocks + 48) * 20n + 0.5u}
 .param t_ready={t_release + t_startup}
+* reset after a range change
+.param range_reset=1.5u

@@ -2,18 +2,18 @@ transfer: held amplitude from 5 to 100 percent of each range
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/pins.inc
-.param supply_start=0 supply_ramp=1u reset_after_ramp=5u tdet=40.27n
+.param supply_start=0 supply_ramp=1u reset_after_ramp=4u tdet=40.27n
 .include $ROOT/benches/timeline.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 
 * 2 pC range first, then a reset into the 20 pC range
 .param spacing=2u
 .param t_change={t_ready + 6 * spacing - 1u}
-.param t_ready2={t_change + 2u + t_startup}
+.param t_ready2={t_change + range_reset + t_startup}
 .csparam t_stop={t_ready2 + 5 * spacing + 1.2u}
 vrange range 0 pwl(0 0 {t_change + 0.2u} 0 {t_change + 0.201u} {vdd})
 vreset rst_n 0 pwl(0 0 {t_release} 0 {t_release + 0.5n} {vdd} {t_change} {vdd} {t_change + 0.5n} 0
-+ {t_change + 2u} 0 {t_change + 2u + 0.5n} {vdd})
++ {t_change + range_reset} 0 {t_change + range_reset + 0.5n} {vdd})
 
 ievent1 det_current 0 exp(0 {0.1p/tdet} {t_ready} 0.23n {t_ready + 0.5n} 40n)
 ievent2 det_current 0 exp(0 {0.2p/tdet} {t_ready + spacing} 0.23n {t_ready + spacing + 0.5n} 40n)

@@ -156,8 +156,11 @@ of the changed plan.
        left the baseline 4 to 35 mV off vbl, worst at slow_hot.
      - serious
      - The precharge is gone and rst_n is the only start signal. The fast mode settles from any
-       state, and the feed-forward plate is tied to a divider in normal mode.
-     - channel bench from a 10 us supply ramp at every corner; settling sweep of make crossed
+       state. The sense transconductor's mirror gates are driven by a follower and its diodes
+       preset in fast mode, so the baseline no longer creeps after power-up, and the shaper's
+       reference filter (now 0.23 us) settles inside the fast mode, so no feed-forward is needed.
+     - channel bench from a 10 us supply ramp at every corner; settling sweep (sweeps/settling.sp,
+       power-up part)
    * - D4
      - The gate switch that joined the nine switched diode gates raised the 20 pC range gain to a
        ratio of 0.107 at slow_cold.
@@ -181,8 +184,10 @@ of the changed plan.
    * - D7
      - The whole CI took 31 to 35 minutes, and one transfer run 9 minutes, before the drawn blocks.
      - serious
-     - The settling count is 193 clocks instead of 250, the benches release reset 1 us after the
-       supply ramp and start their events as soon as both baselines are taken.
+     - The settling count is 140 clocks instead of 250, the decks with a 1 us ramp release reset
+       4 us after it (after the preamplifier's wake-up), a range change holds reset 1.5 us, and
+       every deck starts its events as soon as both baselines are taken. One transfer run still
+       takes more than 8 minutes, and the whole CI time is in the README.
      - CI times in the README
    * - D8
      - Supply power is unmeasured with the logic.
@@ -194,8 +199,9 @@ of the changed plan.
      - The plan let the fast mode end with rst_n, which could release a 70 mV baseline step after a
        range change.
      - serious
-     - The settling count covers the fast mode's worst settling from any state at every corner.
-     - settling sweep (make crossed); logic bench
+     - The settling count covers the fast mode's worst settling from either rail, after a range
+       change and after power-up, at the locked and crossed corners.
+     - settling sweep (sweeps/settling.sp, outside CI); logic bench
    * - E2
      - The threshold budget left 1 mV, two sigma of the shaper noise, under a 19 mV pulse.
      - serious

@@ -95,9 +95,10 @@ Channel benches
   300 ns after a read. A read is now sampled before any following reset.
 - Events 1.5 us apart were taken as one, because each event's charge was integrated over 1.5 us.
   The window is 1 us, more than twenty decay times of the detector current.
-- At slow_hot the servo start-up overshoots the threshold until about 7 us, so the channel takes
-  its baselines after 12 us and the benches' first events, at 11.5 to 12 us, are lost. This is
-  still open.
+- At slow_hot the servo start-up overshot the threshold until about 7 us, so the channel took
+  its baselines after 12 us and the benches' first events, at 11.5 to 12 us, were lost. The
+  overshoot comes from the preamplifier waking up after the supply (see the corners section
+  below); the benches with a fast ramp now release reset after it is over.
 - The stability bench found no operating point at the 20 pC range's signal-current points at
   slow_cold and fast_cold (every stepping method and the transient operating point failed), and
   ngspice then stopped the deck, so none of the six loops had a figure at those corners. A DC
@@ -233,14 +234,38 @@ Whole channel at the corners
   about 2 us at slow_hot while the preamplifier and the references settled, the settling count
   restarted, and the benches' first events fell into it. The benches with a fast ramp now hold
   reset 5 us after it.
-- After power-up the baseline at slow_cold and slow_hot creeps up by about 8 mV within 12 us of
-  the fast mode's end (from 294.5 to 304.2 mV before successive events at slow_cold), while the
-  servo is frozen for most of a burst. The fast mode ends 2 to 5 mV above vbl, and once the
-  baseline is near the falling trip point (8.9 mV above vbl) hit stays high after an event and the
-  2 pC range holds nothing more. In the 20 pC range, after a range change, the same drift is
-  slower and every event is held. Removing the servo's 9x reference copy, whose mismatch shifts
-  the correction source between fast and normal mode, was tried and made slow_cold worse (no
-  event held in the 2 pC range), so it was put back. This is still open.
+- After power-up the baseline at slow_cold and slow_hot crept up by about 8 mV within 12 us of
+  the fast mode's end, and once it neared the falling trip point (8.9 mV above vbl) hit stayed
+  high after an event and the 2 pC range held nothing more. Removing the servo's 9x reference
+  copy was tried first and made slow_cold worse. The cause was the sense transconductor: the
+  gate line of its PMOS output mirror (about 1.8 pF) couples up to vdd during the ramp and only
+  the few nA of its diode branch pull it down, so at slow_hot it was still 0.14 V above its
+  operating point when the fast mode ended. Every coulomb that moved it was missing from the
+  mirror's output and landed on the integrating capacitor, which the normal loop, with its time
+  constant of hundreds of microseconds, could not take back. Raising the tail current five or ten
+  times only brought the creep sooner. A PMOS follower now drives the mirror gates from the diode
+  side's drain, and in fast mode the NMOS mirror diodes are held on a replica, so the capacitor
+  stays flat after the fast mode.
+- The fast mode ended 3.6 to 9.5 mV above vbl, because the fast transconductor's output had to sit
+  at the sink's gate level of 0.53 to 0.65 V, which left its cascodes and pair in triode and its
+  gain at 20 to 50. Its output is now a folded cascode, its pair's gates are switched so the tail
+  collapsing at the end of fast mode no longer pulls vbl down by 8 mV, and the fast mode ends
+  within 1.7 mV of vbl at the eight corners. A resistor lifting the diode side with and without
+  the cascodes, a longer mirror, a slowly fading tail and a tail boosted in fast mode were tried
+  on the way and each left 5 to 57 mV at one corner.
+- With the creep gone, the shaper's reference filter (20.4 pF with the divider's 45 kohm, 0.92 us
+  at typical and 1.4 us at slow_hot) set the start-up. It was still settling when a 120-clock fast
+  mode ended, and its error reaches the shaper output four times over, so the baseline then moved
+  by about 22 mV. The filter is now 5.1 pF (0.23 us), which adds about 0.02 fC to the ENC, and the
+  servo's feed-forward copy of it was removed, because a scaled copy did no better.
+- After a 1 us supply ramp the preamplifier's load-mirror gate filter starts at vdd, so its input
+  comes up 0.7 us (typical) to 1.4 us (slow_hot) after the ramp. Until then the integrator sits at
+  its rail and the fast loop drives the servo capacitor to about 0 V, and on the way back the
+  shaper output rises 100 to 220 mV above vbl for 0.9 to 1.4 us. A hit then restarts the settling
+  count, which is the designed behaviour, but it moves the channel's ready time. The whole-channel
+  decks with a 1 us ramp therefore hold reset 4 us after it. A 10 us ramp shows no such hit. A
+  faster preamplifier gate filter and a clamp on the fast output were tried and each still left a
+  hit; a fix needs the preamplifier to wake with the supply, which is a change to the drawn block.
 - Events 1.5 us apart in the channel bench lost the second event at typical, because the shaper
   had not fallen under the falling trip point 1.5 us after a 1 pC event. The bench's events are
   2 us apart again.

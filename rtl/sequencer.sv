@@ -2,7 +2,7 @@
 
 module sequencer #(
     parameter int PEAK_COUNT    = 8,
-    parameter int SETTLE_CYCLES = 193,
+    parameter int SETTLE_CYCLES = 140,
     parameter int GAP_CYCLES    = 16,
     parameter int QUIET_DELAY   = 50,
     parameter int STUCK_CYCLES  = 250

@@ -74,7 +74,8 @@ end
 
 * power-up from an empty supply, rst_n released 1 us after the ramp, no range change
 * Both the shaper output and the servo capacitor must settle. The capacitor keeps moving while the fast loop
-* covers the shaper's reference filter, and whatever it still owes at release reaches the baseline almost 1:1.
+* covers the preamplifier's wake-up after a fast ramp, and whatever it still owes when the fast mode ends
+* reaches the baseline almost 1:1.
 alterparam start_level = 0
 alterparam supply_start = 0
 alterparam range_time = 1

@@ -115,20 +115,22 @@ margins of the preamplifier and integrator schematics at every corner (doc/cross
 | iref | current in | 10 uA reference |
 | thr | analog in | comparator threshold, vbl + 12.5 mV |
 | clk | digital in | 50 MHz |
-| rst_n | digital in | low until 5 us after the supply is up (1 us where it ramps over 10 us), and for 2 us after a range change |
+| rst_n | digital in | low until at least 1 us after the supply is up, and for 1.5 us after a range change |
 | out | analog out | held level, 2 pF load |
 | vbl | analog out | baseline reference for the threshold, no load |
 | hit, valid, selected | digital out | comparator output, a toggle per new held level, the capacitor read (0 = A) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 Held amplitudes are taken against the level that the same capacitor held for its empty hold
-after reset. After reset the sequencer keeps the servo in its fast mode until 193 clocks (3.86 us)
+after reset. After reset the sequencer keeps the servo in its fast mode until 140 clocks (2.8 us)
 have passed without a hit seen on three clocks, then makes one empty hold on each capacitor. The
-count covers the fast mode's worst settling from either rail of the servo's capacitor and after a
-range change, at the locked and crossed corners (sweeps/settling.sp). The references and the
-shaper's vp filter take several microseconds to settle after a fast supply ramp, and a reset
-released earlier leaves their drift in the baseline, which is why rst_n stays low 5 us after such
-a ramp.
+count covers the fast mode's worst settling from either rail of the servo's capacitor, after a
+range change and after power-up, at the locked and crossed corners (sweeps/settling.sp). After a
+supply ramp of 1 us the preamplifier's input comes up 0.7 to 1.4 us later, and on the way the
+shaper output crosses the threshold for about 1.4 us. A hit while rst_n is low does nothing, and
+one after it restarts the count, so the channel is ready 8 to 9 us after the supply starts to
+rise whichever way rst_n is timed. The whole-channel benches with a 1 us ramp release rst_n 4 us
+after it.
 
 ## Files
 
