@@ -269,3 +269,13 @@ Whole channel at the corners
 - Events 1.5 us apart in the channel bench lost the second event at typical, because the shaper
   had not fallen under the falling trip point 1.5 us after a 1 pC event. The bench's events are
   2 us apart again.
+- The first clean-clone run with the new servo found no operating point for the static benches at
+  slow_cold. With the fast transconductor's tail, folding sinks and cascodes all off in normal
+  mode, its tail and folding nodes floated, and Newton failed at slow_cold in both ranges while a
+  servo without those branches converged. Three normal-mode switches now park them at vss, and
+  the operating points of the zin, noise and stability decks converge at the four locked corners
+  (tested as single operating points, before the next clean-clone run).
+- The same run printed no peaking time for the 2 pC range at slow_cold and slow_hot, because the
+  shaper output was still rising where the hold opened, lost one 20 pC range event at slow_hot,
+  and gave gain ratios up to 0.1076 on three slow_cold samples. These are open.
+

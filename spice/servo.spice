@@ -113,6 +113,11 @@ xfm2 fout fq1 vdd vdd sg13_lv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=20.6u ps=20.6u
 xfcb fcn fref vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u $ 2.5 ua cascode bias, off with the fast tail
 xfcn fcn fcn vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ strong inversion, 0.48 to 0.55 v
 xfoo fout fastb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ parks fout in normal mode, weak so it cannot pull loop_out while the tee opens
+* the fast branches are parked in normal mode, because with their tail, sinks and cascodes off these
+* nodes float, and the operating point of the static benches then fails at slow_cold
+xfpt ftail fastb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ parks the fast tail
+xfp1o fc1 fastb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ parks the folding node
+xfp2o fc2 fastb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ matches xfp1o
 * the output switch is a tee with its middle held on vbl in normal mode. A plain switch with a
 * grounded gate and a node near vss on one side leaks a few na at ff and 85 c, which moves the
 * normal-mode baseline by over 10 mv.
