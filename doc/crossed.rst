@@ -127,12 +127,65 @@ The input sits at 0.230 V at fast_low_hot, below the 0.25 V of the level table.
 Block benches
 -------------
 
-The block benches of `make crossed` (zin, stability, noise and threshold at the four crossed
-corners) were not run on the final netlists. Runs on earlier netlists gave, at fast_low_hot, an
-input impedance of 228 and 225 ohm in the two ranges and the same loop margins as at the locked
-corners, with the preamplifier's 20 pC range unstable (-226 degrees at full current). The
-threshold offset at the crossed corners, on the final servo and comparator (benches/threshold.sp
-with its own corner headers), was -2.12 to 0.18 mV with 3.25 to 4.00 mV of hysteresis, and the
-fast mode's worst settling 3.40 us from rst_n falling (sweeps/settling.sp, every locked and
-crossed corner). The settling count of 193 clocks was set when the worst was 4.84 us at
-slow_high_cold, before the preamplifier's residue was trimmed.
+`make crossed` was run on commit f93c49e (the servo with its follower and folded fast
+transconductor, the shaper at 250 uA with a 5.1 pF reference filter), with the preamplifier and
+integrator as schematics. The figures below are its output (build/crossed/benches.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fast_low_hot
+     - slow_high_cold
+     - typical_wcs
+     - typical_bcs
+   * - zin, 2 pC / 20 pC range (ohm)
+     - 228.8 / 225.9
+     - 145.2 / 140.1
+     - 171.6 / 167.6
+     - no operating point
+   * - ENC (fC)
+     - 2.43
+     - 1.95
+     - 2.30
+     - not run
+   * - threshold offset (mV)
+     - -0.45
+     - 0.11
+     - 0.14
+     - not run
+   * - hysteresis (mV)
+     - 4.00
+     - 3.27
+     - 3.98
+     - not run
+   * - pm_integrator / pm_shaper (deg)
+     - 76.8 / 68.9
+     - 70.2 / 62.6
+     - 72.9 / 64.0
+     - not run
+   * - pm_buffer / pm_servo / pm_track (deg)
+     - 59.0 / 92.5 / 98.5
+     - 55.8 / 90.3 / 95.8
+     - 62.5 / 90.7 / 97.5
+     - not run
+   * - pm_preamp, rest / worst of six points (deg)
+     - 53.6 / -222.9
+     - 45.4 / -248.8
+     - 47.3 / -238.9
+     - not run
+
+At typical_bcs the zin bench found no operating point in the 20 pC range, and the script stopped
+there, so the stability, noise and threshold benches were not run at that corner. The cause was the
+fast transconductor's branches floating in normal mode. They are now parked, and with that the
+static operating point converges at typical_bcs in both ranges and at every locked corner, but
+at slow_high_cold in the 2 pC range it still fails, as single operating points show. The crossed
+benches were not run again after that change.
+
+The hysteresis reaches 4.00 mV at fast_low_hot, on the specification's upper limit, and the
+preamplifier's loop has no margin at signal current at any crossed corner, as at the locked
+corners. Everything else meets the specification's limits at the three corners that ran. The
+threshold offset at the crossed corners on this servo, from the servo's own decks, was -0.45 to
+0.66 mV, and the fast mode settles within 120 clocks of the last hit at every locked and crossed
+corner after a 1 us or 10 us supply ramp (sweeps/settling.sp and start-up decks kept outside the
+project); the settling count is 140 clocks.

@@ -278,4 +278,9 @@ Whole channel at the corners
 - The same run printed no peaking time for the 2 pC range at slow_cold and slow_hot, because the
   shaper output was still rising where the hold opened, lost one 20 pC range event at slow_hot,
   and gave gain ratios up to 0.1076 on three slow_cold samples. These are open.
+- The next clean-clone run (commit b9c7cca) still found no operating point for the zin bench at
+  slow_cold in the 20 pC range on the extracted preamplifier, where the schematic had converged.
+  The static benches' node shunt of 1.5 Gohm no longer converges at every corner with this servo.
+  5 Gohm converged at rest at the four corners, but not at the stability bench's 20 pC points at
+  fast_cold nor its 50 uA point at slow_cold, so the shunt was left as it is. This is open.
 

@@ -28,41 +28,41 @@ buffer drives off the channel while the other waits for the next event.
 
 The preamplifier and integrator are simulated from their extracted layouts (capacitance only,
 parallel fingers merged), and every other block from its schematic with estimated wire loads.
-Unless marked otherwise, the figures come from `signoff run signoff/channel.toml` in a clean
-clone of commit a2c0e33. "Lost" marks a run in which the channel held no event for that figure.
-A run writes its full table to `build/signoff/channel/spec/table.md`.
+The figures come from `signoff run signoff/channel.toml` in a clean clone of commit b9c7cca,
+which ended SIGNOFF FAIL because of note (1). "None" marks a run that gave no figure. A run writes its
+full table to `build/signoff/channel/spec/table.md`.
 
 | row | limit | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| gain, 2 pC range (mV/pC) | 200 to 300 | 249.0 | lost | lost | 276.2 |
-| gain ratio, 20 pC over 2 pC, 8 samples | 0.095 to 0.105 | 0.1011 to 0.1026 | 0.0961 to 0.1063 | 0.1046 to 0.1092, one sample lost | 0.1014 to 0.1033 on 4 samples |
-| INL, 2 pC range (% FS) | at most 2.5 | 0.44 | lost | lost | 0.53 |
-| INL, 20 pC range (% FS) | at most 2.5 | 0.41 | 1.29 | 1.00 | 0.20 |
-| ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.23 | 2.31 (1) | 2.55 | 2.00 |
-| Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 176 / 173 | 162 / 157 (1) | 226 / 222 | 149 / 146 |
-| peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 316 / 297 | lost / 327 | lost / 347 | 265 / 248 |
-| held error of a burst (%) | at most 20 | 2.0 (3) | 16.2 (1) | lost | 9.4 |
-| threshold offset, servo and comparator (mV) | -2.5 to 2.5 | 0.10, 3 sigma of 30 samples 1.99 | 0.15 | -0.81 | -0.09 |
-| comparator hysteresis (mV) | 3 to 4 | 3.62 | 3.38 | 3.44 | 3.67 |
-| phase margin, preamplifier with detector, worst of six currents (deg) | at least 45 | -241.7 | (2) | -214.5 | -256.9 |
-| phase margin, preamplifier at rest (deg) | | 48.9 | (2) | 51.8 | 47.7 |
-| phase margin, integrator (deg) | at least 45 | 71.7 | (2) | 76.2 | 68.6 |
-| phase margin, shaper (deg) | at least 45 | 75.4 (4) | (2) | 80.8 | 71.0 (4) |
-| phase margin, hold buffer parked, 2 pF (deg) | at least 45 | 58.7 | (2) | 57.1 | 57.1 |
-| phase margin, servo loop (deg) | at least 45 | 91.1 | (2) | 95.8 | 88.5 |
-| phase margin, vtrk buffer (deg) | at least 45 | 100.6 | (2) | 103.6 | 98.7 |
-| droop over 10 us at 85 C (mV) | stretch, at most 5 | 1.01 | 0.17 | 0.17 | 5.55 |
-| supply power, analog channel (mW) | at most 2 for the whole channel | 1.01 | | | |
+| gain, 2 pC range (mV/pC) | 200 to 300 | 256.5 | 232.5 | 227.3 | 275.6 |
+| gain ratio, 20 pC over 2 pC, 8 samples | 0.095 to 0.105 | 0.1002 to 0.1016 | 0.0998 to 0.1080, one sample lost | 0.1017 to 0.1085 | 0.1019 to 0.1037 |
+| INL, 2 pC range (% FS) | at most 2.5 | 0.16 | 1.23 | 0.41 | 1.06 |
+| INL, 20 pC range (% FS) | at most 2.5 | 0.36 | 1.52 | 43.1, the 10 pC event not held | 0.61 |
+| ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.15 | 2.23 | 2.45 | 1.94 |
+| Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 178 / 173 | none (1) | 227 / 223 | 150 / 146 |
+| peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 282.5 / 263.1 | none (2) / 303.9 | none (2) / 315.3 | 237.7 / 222.1 |
+| held error of a burst (%) | at most 20 | 1.9 | 10.6 | 10.8 | |
+| phase margin, preamplifier with detector, worst of six currents (deg) | at least 45 | -239.9 | | -209.0 | |
+| phase margin, preamplifier at rest (deg) | | 48.7 | | 51.7 | |
+| phase margin, integrator (deg) | at least 45 | 71.7 | | 76.2 | |
+| phase margin, shaper (deg) | at least 45 | 64.7 | | 72.1 | |
+| phase margin, hold buffer parked, 2 pF (deg) | at least 45 | 58.6 | | 57.1 | |
+| phase margin, servo loop (deg) | at least 45 | 90.5 | | 94.9 | |
+| phase margin, vtrk buffer (deg) | at least 45 | 97.0 | | 101.0 | |
+| droop over 10 us at 85 C (mV) | stretch, at most 5 | 1.28 | 0.53 | 0.53 | 5.71 |
+| supply power, analog channel (mW) | at most 2 for the whole channel | 1.23 | | | |
 
-(1) From the clean-clone CI run of the following commit, whose static benches shunt every node with
-1.5 Gohm.
-(2) The static benches found no operating point at slow_cold in that run. The node shunt is now
-1.5 Gohm, with which the zin bench's operating points at slow_cold converge in both ranges.
-(3) From the channel bench with its events 2 us apart. With 1.5 us the second event arrived
-before hit had fallen from the first and was lost.
-(4) The margin script printed 435.4 and 431.0 degrees, a full turn of phase lead that the shaper's
-loop gains below its crossing through the closed servo loop. The script now takes such a margin
-modulo 360, and the figures shown are from the same data.
+Cells left empty were still running when these figures were copied. The threshold path, run on
+the same netlists with `signoff sim` (schematic), gave a threshold offset of 0.07 mV at typical
+with 3 sigma of 30 samples within -2.34 and 2.20 mV, and 3.62 mV of hysteresis.
+
+(1) The zin bench found no operating point at slow_cold in the 20 pC range. The static benches
+shunt every node with 1.5 Gohm so that the servo's DC loop converges, and with the present servo
+that value no longer converges at every corner. 5 Gohm converges at rest at the four corners,
+but not at every signal-current point of the stability bench.
+(2) The 2 pC range's shaper output is still rising where the hold opens (307 ns after the event at
+slow_cold and 327 ns at slow_hot), so the bench sees no peak. The channel core alone, without
+the hold, peaks at 321 to 338 ns there.
 
 A 20 pC event at fast_cold with a 20 ps step rings at the input at about 130 MHz, 196 mV peak to
 peak, for about 80 ns, with gear and with trapezoidal integration (a preamplifier deck with the
