@@ -52,11 +52,11 @@ full table to `build/signoff/channel/spec/table.md`.
 | droop over 10 us at 85 C (mV) | stretch, at most 5 | 1.28 | 0.53 | 0.53 | 5.71 |
 | supply power, analog channel (mW) | at most 2 for the whole channel | 1.23 | | | |
 
-Cells left empty were still running when these figures were copied. The threshold path, run on
+The stability bench's fast_cold figures and the burst at fast_cold were not copied before the stop. The threshold path, run on
 the same netlists with `signoff sim` (schematic), gave a threshold offset of 0.07 mV at typical
 with 3 sigma of 30 samples within -2.34 and 2.20 mV, and 3.62 mV of hysteresis.
 
-(1) The zin bench found no operating point at slow_cold in the 20 pC range. The static benches
+(1) The zin bench found no operating point at slow_cold in the 20 pC range, and the stability bench none at slow_cold either, so those rows have no slow_cold figure. The static benches
 shunt every node with 1.5 Gohm so that the servo's DC loop converges, and with the present servo
 that value no longer converges at every corner. 5 Gohm converges at rest at the four corners,
 but not at every signal-current point of the stability bench.
