@@ -14,6 +14,9 @@ rreturn vg vreturn {signal > 0 ? 10k : 1t}
 vreturn vreturn 0 {vri_fraction*vdd - signal*(1-0.9*range_select)*10k}
 .param vri_fraction=0.575
 
+* sparse loses the operating point at a few signal points where KLU's pivoting keeps it
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

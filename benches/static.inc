@@ -1,9 +1,9 @@
 * channel without its sequencer, tracking on A with the buffer parked
 .param supply_start=1 supply_ramp=1u
 
-* the servo's high-gain dc loop needs a shunt on every node for the operating point to converge, and
-* 1e12 left the 20 pC range at signal current without one, and 1e9 slow_cold
-.option rshunt=1.5e9
+* the servo's nanoamp loop needs a shunt on every node for the operating point to converge. Below about
+* 1e10 the shunts pull the shaper's baseline several mV off vbl, and 1.5e9 left it above the threshold.
+.option rshunt=1e11
 xcore in range iref thr lo_buffer vbl hit ta_v ta_i ra tb_v tb_i rb park quiet fast
 + lo_preamp li_preamp lo_integrator li_integrator lo_shaper li_shaper lo_servo li_servo li_buffer
 + lo_track li_track vg vdd vss channel_core
@@ -37,3 +37,8 @@ vvalid valid 0 0
 vselected selected 0 0
 vrange range 0 {range_select*vdd}
 vreset rst_n 0 0
+
+* the comparator's hysteresis switch follows hit, so a Newton step that lifts hit feeds current back
+* into its own input and the operating point is lost at some corners. hit is low at rest, so this
+* source carries only leakage.
+vhit hit 0 0

@@ -282,5 +282,16 @@ Whole channel at the corners
   slow_cold in the 20 pC range on the extracted preamplifier, where the schematic had converged.
   The static benches' node shunt of 1.5 Gohm no longer converges at every corner with this servo.
   5 Gohm converged at rest at the four corners, but not at the stability bench's 20 pC points at
-  fast_cold nor its 50 uA point at slow_cold, so the shunt was left as it is. This is open.
+  fast_cold nor its 50 uA point at slow_cold, so the shunt was left as it is.
+- The cause is the comparator. Its hysteresis switch follows hit, so a Newton step that lifts hit
+  pushes 1 uA into the comparator's own input, and the operating point search fails at a few of
+  the static points, different ones for every shunt value and solver. With the comparator's
+  hysteresis devices removed, every point converged. The static benches now hold hit low with a
+  source, which carries only leakage because hit is low at rest. Tested as single operating
+  points at the four locked and four crossed corners, at rest and at the four signal currents (48
+  points), this converged everywhere with shunts of 30, 100 and 300 Gohm and the KLU solver, and
+  at 46 of 48 with the default solver. The shunt is now 100 Gohm, which keeps the shaper baseline
+  within 2.3 mV of vbl, where 1 Gohm had left it 9 to 43 mV above vbl with hit high. The stability
+  bench uses KLU. The noise analysis cannot run with KLU, and its rest points converge with the
+  default solver.
 
