@@ -278,6 +278,12 @@ Whole channel at the corners
 - The same run printed no peaking time for the 2 pC range at slow_cold and slow_hot, because the
   shaper output was still rising where the hold opened, lost one 20 pC range event at slow_hot,
   and gave gain ratios up to 0.1076 on three slow_cold samples. These are open.
+- The hold's first switch opened 8 clocks after the synchronised hit, 307 ns (slow_cold) and 327 ns
+  (slow_hot) after a full-scale 2 pC range event, while that range's shaper peaks at 321 to 338 ns
+  there. The held level was taken on the rising edge and the bench saw no peak. The count is now 9
+  clocks, so the hold opens after the peak at every corner. The transfer bench then gives 322.0 and
+  336.3 ns at slow_cold and slow_hot, 282.5 ns at typical and 237.7 ns at fast_cold, where the held
+  gain falls from 275.6 to 267.1 mV/pC because the hold now comes about 50 ns after the peak.
 - The next clean-clone run (commit b9c7cca) still found no operating point for the zin bench at
   slow_cold in the 20 pC range on the extracted preamplifier, where the schematic had converged.
   The static benches' node shunt of 1.5 Gohm no longer converges at every corner with this servo.

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int PEAK_COUNT    = 8,
+    parameter int PEAK_COUNT    = 9,
     parameter int SETTLE_CYCLES = 140,
     parameter int GAP_CYCLES    = 16,
     parameter int QUIET_DELAY   = 50,

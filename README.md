@@ -121,6 +121,8 @@ margins of the preamplifier and integrator schematics at every corner (doc/cross
 | hit, valid, selected | digital out | comparator output, a toggle per new held level, the capacitor read (0 = A) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
+The tracking capacitor's vtrk-side switch opens 9 clocks after the synchronised hit, which is
+after the shaper's peak in both ranges at every corner, and its input-side switch one clock later.
 Held amplitudes are taken against the level that the same capacitor held for its empty hold
 after reset. After reset the sequencer keeps the servo in its fast mode until 140 clocks (2.8 us)
 have passed without a hit seen on three clocks, then makes one empty hold on each capacitor. The
