@@ -98,16 +98,17 @@ C1 to C4 from the second.
        correction is frozen into both baselines. An event during a baseline hold has the same
        effect.
      - serious
-     - After reset the servo stays fast until 5 us have passed with no hit. A hit during either
-       baseline hold starts the settling again and repeats both baselines.
+     - After reset the servo stays fast until 140 clocks (2.8 us) have passed with no hit. A hit
+       during either baseline hold starts the settling again and repeats both baselines.
      - logic bench: a hit near the end of reset, during the settling and during a baseline hold
    * - C3
      - A 5% event can peak at 19 mV where the gain is at the bottom of its range, and 12.5 mV of
        threshold plus offsets plus half the hysteresis reaches 21 mV.
      - serious
-     - The comparator's own offset is about 0.9 mV (1 sigma) and a 19 mV pulse fires at every
-       corner on its block bench. The combined servo and comparator offset is not yet measured.
-     - still open: a mismatch run on the servo and comparator alone is listed in signoff/pending
+     - The servo's settled baseline and the comparator's rising trip, taken together against
+       vbl, stay within 2.5 mV at 3 sigma, and the 5% events of the ratio bench fire.
+     - threshold bench, 30 samples at typical (row threshold_offset) and nominal at every corner;
+       ratio bench with 5% events
    * - C4
      - A range change without reset can move the baseline above threshold. Hit stays high, quiet
        stays low, the servo never corrects it and the channel is dead until reset.
@@ -148,7 +149,7 @@ of the changed plan.
        above vbl, against 3 mV at 3 sigma for servo and comparator together.
      - serious
      - Servo pair 100 um2 and mirrors 400 um2 with self-cascoded outputs, comparator pair
-       80 um2, hysteresis from a switched 1 uA into a matched gate resistor.
+       160 um2, hysteresis from a switched 1 uA into a matched gate resistor.
      - threshold bench, 30 samples at typical (row threshold_offset) and nominal at every corner
        (rows threshold_offset_corners, hysteresis); ratio bench with 5% events
    * - D3
