@@ -127,9 +127,9 @@ The input sits at 0.230 V at fast_low_hot, below the 0.25 V of the level table.
 Block benches
 -------------
 
-`make crossed` was run on commit f93c49e (the servo with its follower and folded fast
-transconductor, the shaper at 250 uA with a 5.1 pF reference filter), with the preamplifier and
-integrator as schematics. The figures below are its output (build/crossed/benches.txt).
+`make crossed` was run on commit bb39ee9, with the preamplifier and integrator extracted from
+their layouts and every other block as a schematic. The figures below are its output
+(build/crossed/benches.txt).
 
 .. list-table::
    :header-rows: 1
@@ -140,52 +140,48 @@ integrator as schematics. The figures below are its output (build/crossed/benche
      - typical_wcs
      - typical_bcs
    * - zin, 2 pC / 20 pC range (ohm)
-     - 228.8 / 225.9
-     - 145.2 / 140.1
-     - 171.6 / 167.6
-     - no operating point
+     - 229.6 / 226.6
+     - 144.6 / 140.5
+     - 171.7 / 168.2
+     - 184.3 / 180.2
    * - ENC (fC)
-     - 2.43
-     - 1.95
-     - 2.30
-     - not run
+     - 2.41
+     - 1.93
+     - 2.27
+     - 1.98
    * - threshold offset (mV)
      - -0.45
      - 0.11
      - 0.14
-     - not run
+     - 0.01
    * - hysteresis (mV)
      - 4.00
      - 3.27
      - 3.98
-     - not run
+     - 3.26
    * - pm_integrator / pm_shaper (deg)
-     - 76.8 / 68.9
-     - 70.2 / 62.6
-     - 72.9 / 64.0
-     - not run
+     - 76.7 / 69.5
+     - 70.1 / 62.0
+     - 72.8 / 64.0
+     - 70.6 / 63.7
    * - pm_buffer / pm_servo / pm_track (deg)
-     - 59.0 / 92.5 / 98.5
-     - 55.8 / 90.3 / 95.8
-     - 62.5 / 90.7 / 97.5
-     - not run
+     - 59.0 / 89.5 / 98.4
+     - 55.9 / 87.0 / 95.6
+     - 62.6 / 87.7 / 97.4
+     - 54.5 / 87.2 / 96.3
    * - pm_preamp, rest / worst of six points (deg)
-     - 53.6 / -222.9
-     - 45.4 / -248.8
-     - 47.3 / -238.9
-     - not run
+     - 53.6 / -74.1
+     - 45.4 / -232.7
+     - 47.3 / -219.4
+     - 50.5 / -223.3
 
-At typical_bcs the zin bench found no operating point in the 20 pC range, and the script stopped
-there, so the stability, noise and threshold benches were not run at that corner. The cause was the
-fast transconductor's branches floating in normal mode. They are now parked, and with that the
-static operating point converges at typical_bcs in both ranges and at every locked corner, but
-at slow_high_cold in the 2 pC range it still fails, as single operating points show. The crossed
-benches were not run again after that change.
+On the earlier run (commit f93c49e) the zin bench found no operating point at typical_bcs, so
+that corner's other benches did not run. The static benches' operating point is now found at
+every locked and crossed corner (see the design failures).
 
-The hysteresis reaches 4.00 mV at fast_low_hot, on the specification's upper limit, and the
-preamplifier's loop has no margin at signal current at any crossed corner, as at the locked
-corners. Everything else meets the specification's limits at the three corners that ran. The
-threshold offset at the crossed corners on this servo, from the servo's own decks, was -0.45 to
-0.66 mV, and the fast mode settles within 120 clocks of the last hit at every locked and crossed
-corner after a 1 us or 10 us supply ramp (sweeps/settling.sp and start-up decks kept outside the
-project); the settling count is 140 clocks.
+The hysteresis reaches 4.00 mV at fast_low_hot (3.996 mV), on the specification's upper limit,
+and the preamplifier's loop has no margin at signal current at any crossed corner, as at the
+locked corners. Everything else meets the specification's limits at the four crossed corners.
+The fast mode settles within 120 clocks of the last hit at every locked and crossed corner after
+a 1 us or 10 us supply ramp (sweeps/settling.sp and start-up decks kept outside the project); the
+settling count is 140 clocks.
