@@ -284,6 +284,16 @@ Whole channel at the corners
   clocks, so the hold opens after the peak at every corner. The transfer bench then gives 322.0 and
   336.3 ns at slow_cold and slow_hot, 282.5 ns at typical and 237.7 ns at fast_cold, where the held
   gain falls from 275.6 to 267.1 mV/pC because the hold now comes about 50 ns after the peak.
+- Events were lost or held a clock early at random, most often at the slow corners: a 1.5 pC event
+  in one slow_cold ratio sample and a 1 pC event in one slow_hot sample never held, the transfer
+  bench's 10 pC event at slow_hot never held (43 % FS of INL), and another slow_cold sample held
+  its 1.5 pC event 40 ns early and 15 mV low (ratio 0.1080). The benches' input bridge to the
+  sequencer had two switching levels, 0.45 and 0.55 of vdd, and a time point between them reached
+  Icarus as x. A clock edge through x counts as two rising edges, so the count jumped a clock
+  (5 to 7 times in a run), and a hit edge that fell within a fraction of a nanosecond of a clock
+  edge was sampled as x and never left the synchroniser. The bridge now has a single level, as a
+  flip-flop resolves one way or the other. Rerun from the same decks, the four cases gave ratios
+  of 0.1021, 0.1020 and 0.1039 and an INL of 0.32 % FS, with no double clock and no unknown hit.
 - The next clean-clone run (commit b9c7cca) still found no operating point for the zin bench at
   slow_cold in the 20 pC range on the extracted preamplifier, where the schematic had converged.
   The static benches' node shunt of 1.5 Gohm no longer converges at every corner with this servo.
