@@ -28,41 +28,54 @@ buffer drives off the channel while the other waits for the next event.
 
 The preamplifier and integrator are simulated from their extracted layouts (capacitance only,
 parallel fingers merged), and every other block from its schematic with estimated wire loads.
-The figures come from `signoff run signoff/channel.toml` in a clean clone of commit b9c7cca,
-which ended SIGNOFF FAIL because of note (1). "None" marks a run that gave no figure. A run writes its
-full table to `build/signoff/channel/spec/table.md`.
+The figures come from `bash .ci/run` in a clean clone of commit 31678dc, where
+`signoff run signoff/channel.toml` ended SIGNOFF OPEN: every failure is on the pending list.
+A run writes its full table to `build/signoff/channel/spec/table.md`.
 
 | row | limit | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| gain, 2 pC range (mV/pC) | 200 to 300 | 256.5 | 232.5 | 227.3 | 275.6 |
-| gain ratio, 20 pC over 2 pC, 8 samples | 0.095 to 0.105 | 0.1002 to 0.1016 | 0.0998 to 0.1080, one sample lost | 0.1017 to 0.1085 | 0.1019 to 0.1037 |
-| INL, 2 pC range (% FS) | at most 2.5 | 0.16 | 1.23 | 0.41 | 1.06 |
-| INL, 20 pC range (% FS) | at most 2.5 | 0.36 | 1.52 | 43.1, the 10 pC event not held | 0.61 |
-| ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.15 | 2.23 | 2.45 | 1.94 |
-| Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 178 / 173 | none (1) | 227 / 223 | 150 / 146 |
-| peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 282.5 / 263.1 | none (2) / 303.9 | none (2) / 315.3 | 237.7 / 222.1 |
-| held error of a burst (%) | at most 20 | 1.9 | 10.6 | 10.8 | |
-| phase margin, preamplifier with detector, worst of six currents (deg) | at least 45 | -239.9 | | -209.0 | |
-| phase margin, preamplifier at rest (deg) | | 48.7 | | 51.7 | |
-| phase margin, integrator (deg) | at least 45 | 71.7 | | 76.2 | |
-| phase margin, shaper (deg) | at least 45 | 64.7 | | 72.1 | |
-| phase margin, hold buffer parked, 2 pF (deg) | at least 45 | 58.6 | | 57.1 | |
-| phase margin, servo loop (deg) | at least 45 | 90.5 | | 94.9 | |
-| phase margin, vtrk buffer (deg) | at least 45 | 97.0 | | 101.0 | |
+| gain, 2 pC range (mV/pC) | 200 to 300 | 254.3 | 234.9 | 229.4 | 267.8 |
+| gain ratio, 20 pC over 2 pC, 8 samples | 0.095 to 0.105 | 0.0995 to 0.1017 | 0.1011 to 0.1025 | 0.1018 to 0.1023 | 0.1021 to 0.1032 |
+| INL, 2 pC range (% FS) | at most 2.5 | 0.30 | 0.92 | 0.32 | 1.37 |
+| INL, 20 pC range (% FS) | at most 2.5 | 0.57 | 1.00 | 0.20 | 0.77 |
+| ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.12 | 2.20 | 2.42 | 1.91 |
+| Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 178 / 174 | 163 / 157 | 228 / 224 | 150 / 147 |
+| peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 282.5 / 263.1 | 322.0 / 303.9 | 336.3 / 318.0 | 237.7 / 222.1 |
+| held error of a burst (%) | at most 20 | 2.8 | 9.4 | 9.7 | 3.3 |
+| phase margin, preamplifier with detector, worst of six currents (deg) | at least 45 | -221.2 | -210.4 | -42.1 | -239.4 |
+| phase margin, preamplifier at rest, 2 pC / 20 pC range (deg) | | 48.8 / 48.6 | 46.1 / 45.6 | 51.8 / 51.3 | 47.5 / 47.6 |
+| phase margin, preamplifier at full current, 2 pC range (deg) | | 30.9 | 33.0 | 37.5 | 25.9 |
+| phase margin, integrator (deg) | at least 45 | 71.6 | 72.9 | 76.0 | 68.4 |
+| phase margin, shaper (deg) | at least 45 | 64.5 | 67.4 | 72.9 | 58.3 |
+| phase margin, hold buffer parked, 2 pF (deg) | at least 45 | 58.7 | 62.0 | 57.1 | 57.2 |
+| phase margin, servo loop (deg) | at least 45 | 87.5 | 87.6 | 89.0 | 86.8 |
+| phase margin, vtrk buffer (deg) | at least 45 | 96.9 | 100.2 | 100.4 | 94.6 |
+| threshold offset, nominal (mV) | -2.5 to 2.5 | 0.07 | 0.66 | 0.25 | -0.07 |
+| hysteresis (mV) | 3 to 4 | 3.62 | 3.38 | 3.44 | 3.67 |
 | droop over 10 us at 85 C (mV) | stretch, at most 5 | 1.28 | 0.53 | 0.53 | 5.71 |
 | supply power, analog channel (mW) | at most 2 for the whole channel | 1.23 | | | |
 
-The stability bench's fast_cold figures and the burst at fast_cold were not copied before the stop. The threshold path, run on
-the same netlists with `signoff sim` (schematic), gave a threshold offset of 0.07 mV at typical
-with 3 sigma of 30 samples within -2.34 and 2.20 mV, and 3.62 mV of hysteresis.
+At typical the threshold bench takes 30 fixed-seed mismatch samples: the threshold offset's
+mean plus and minus 3 sigma lies within -2.32 and 2.03 mV, and the hysteresis ranges from 3.28 to
+3.82 mV. The whole .ci/run took 33.9 minutes on 8 cores, and the table below gives each bench's
+wall time per run with eight runs sharing the cores (from the run folders' file times).
 
-(1) The zin bench found no operating point at slow_cold in the 20 pC range, and the stability bench none at slow_cold either, so those rows have no slow_cold figure. The static benches
-shunt every node with 1.5 Gohm so that the servo's DC loop converges, and with the present servo
-that value no longer converges at every corner. 5 Gohm converges at rest at the four corners,
-but not at every signal-current point of the stability bench.
-(2) The 2 pC range's shaper output is still rising where the hold opens (307 ns after the event at
-slow_cold and 327 ns at slow_hot), so the bench sees no peak. The channel core alone, without
-the hold, peaks at 321 to 338 ns there.
+| bench | runs | time per run (s) |
+|---|---|---|
+| ratio | 32 | 237 to 333 |
+| transfer | 4 | 482 to 536 |
+| channel | 4 | 292 to 309 |
+| droop | 4 | 261 to 291 |
+| power | 1 | 186 |
+| stability | 4 | 90 to 110 |
+| noise | 4 | 76 to 94 |
+| threshold | 34 | 12 to 37 |
+| zin | 4 | 8 to 20 |
+
+The comparator's input pair couples the rising pulse into thr. With the benches' 10 kohm
+threshold source, thr rises by 1 to 2 mV where a 5% event crosses it and by about 10 mV during a
+1.5 pC pulse (ratio decks at slow_cold and slow_hot), so thr should be driven from a stiffer or
+decoupled source.
 
 A 20 pC event at fast_cold with a 20 ps step rings at the input at about 130 MHz, 196 mV peak to
 peak, for about 80 ns, with gear and with trapezoidal integration (a preamplifier deck with the
