@@ -14,7 +14,8 @@ rreturn vg vreturn {signal > 0 ? 10k : 1t}
 vreturn vreturn 0 {vri_fraction*vdd - signal*(1-0.9*range_select)*10k}
 .param vri_fraction=0.575
 
-* sparse loses the operating point at a few signal points where KLU's pivoting keeps it
+* the default solver lost the operating point at two signal points of the locked and crossed corners,
+* where KLU kept every one
 .option klu
 
 .control

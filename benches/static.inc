@@ -1,8 +1,8 @@
 * channel without its sequencer, tracking on A with the buffer parked
 .param supply_start=1 supply_ramp=1u
 
-* the servo's nanoamp loop needs a shunt on every node for the operating point to converge. Below about
-* 1e10 the shunts pull the shaper's baseline several mV off vbl, and 1.5e9 left it above the threshold.
+* the servo's nanoamp loop needs a shunt on every node for the operating point to converge. At 1e10 the
+* shunts pull the shaper's baseline 2 to 7 mV off vbl, and at 1e9 they left it above the threshold.
 .option rshunt=1e11
 xcore in range iref thr lo_buffer vbl hit ta_v ta_i ra tb_v tb_i rb park quiet fast
 + lo_preamp li_preamp lo_integrator li_integrator lo_shaper li_shaper lo_servo li_servo li_buffer

@@ -277,13 +277,15 @@ Whole channel at the corners
   (tested as single operating points, before the next clean-clone run).
 - The same run printed no peaking time for the 2 pC range at slow_cold and slow_hot, because the
   shaper output was still rising where the hold opened, lost one 20 pC range event at slow_hot,
-  and gave gain ratios up to 0.1076 on three slow_cold samples. These are open.
+  and gave gain ratios up to 0.1076 on three slow_cold samples. The two notes below give their causes
+  and fixes.
 - The hold's first switch opened 8 clocks after the synchronised hit, 307 ns (slow_cold) and 327 ns
   (slow_hot) after a full-scale 2 pC range event, while that range's shaper peaks at 321 to 338 ns
   there. The held level was taken on the rising edge and the bench saw no peak. The count is now 9
-  clocks, so the hold opens after the peak at every corner. The transfer bench then gives 322.0 and
-  336.3 ns at slow_cold and slow_hot, 282.5 ns at typical and 237.7 ns at fast_cold, where the held
-  gain falls from 275.6 to 267.1 mV/pC because the hold now comes about 50 ns after the peak.
+  clocks, so the hold opens after the peak at every corner. The transfer bench (extracted
+  preamplifier and integrator, `signoff sim` on commit bb39ee9 with the count of 9) then gave 322.0
+  and 336.3 ns at slow_cold and slow_hot, 282.5 ns at typical and 237.7 ns at fast_cold, where the
+  held gain fell from 275.6 to 267.1 mV/pC because the hold now comes about 50 ns after the peak.
 - Events were lost or held a clock early at random, most often at the slow corners: a 1.5 pC event
   in one slow_cold ratio sample and a 1 pC event in one slow_hot sample never held, the transfer
   bench's 10 pC event at slow_hot never held (43 % FS of INL), and another slow_cold sample held

@@ -74,8 +74,8 @@ wall time per run with eight runs sharing the cores (from the run folders' file 
 
 The comparator's input pair couples the rising pulse into thr. With the benches' 10 kohm
 threshold source, thr rises by 1 to 2 mV where a 5% event crosses it and by about 10 mV during a
-1.5 pC pulse (ratio decks at slow_cold and slow_hot), so thr should be driven from a stiffer or
-decoupled source.
+1.5 pC pulse (the ratio decks of commit b9c7cca rerun at slow_cold and slow_hot, extracted
+preamplifier and integrator), so thr should be driven from a stiffer or decoupled source.
 
 A 20 pC event at fast_cold with a 20 ps step rings at the input at about 130 MHz, 196 mV peak to
 peak, for about 80 ns, with gear and with trapezoidal integration (a preamplifier deck with the
