@@ -15,10 +15,6 @@ ethreshold thr_ref 0 vbl 0 1
 vthreshold thr_src thr_ref 12.5m
 rthreshold thr_src thr 10k
 
-* 50 MHz clock
-vclock clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
-rclock clk_src clk 50
-
 * detector, events draw their current through vdetector
 cdetector det 0 10p
 rdetector det in 20

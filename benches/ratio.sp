@@ -6,14 +6,10 @@ ratio: 20 pC range gain over 2 pC range gain at 5 and 75 percent
 .include $ROOT/benches/timeline.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 
-* 2 pC range first, then a reset into the 20 pC range
 .param spacing=1.5u
 .param t_change={t_ready + spacing + 1u}
-.param t_ready2={t_change + range_reset + t_startup}
-.csparam t_stop={t_ready2 + spacing + 1.2u}
-vrange range 0 pwl(0 0 {t_change + 0.2u} 0 {t_change + 0.201u} {vdd})
-vreset rst_n 0 pwl(0 0 {t_release} 0 {t_release + 0.5n} {vdd} {t_change} {vdd} {t_change + 0.5n} 0
-+ {t_change + range_reset} 0 {t_change + range_reset + 0.5n} {vdd})
+.include $ROOT/benches/range_change.inc
+.csparam t_stop={t_ready2 + spacing + 1u}
 
 ievent1 det_current 0 exp(0 {0.1p/tdet} {t_ready} 0.23n {t_ready + 0.5n} 40n)
 ievent2 det_current 0 exp(0 {1.5p/tdet} {t_ready + spacing} 0.23n {t_ready + spacing + 0.5n} 40n)

@@ -10,3 +10,11 @@
 .param t_ready={t_release + t_startup}
 * reset after a range change
 .param range_reset=1.5u
+
+* the clock starts 95 ns before rst_n rises. It reaches only the sequencer, whose reset holds every
+* output without it, and its edges are most of a run's CPU time.
+.param t_clock={t_release - 95n}
+
+* Icarus applies an asynchronous reset only on an edge, so every deck drives rst_n high for its
+* first 10 ns and then asserts it
+.param t_assert=10n

@@ -187,8 +187,10 @@ of the changed plan.
      - serious
      - The settling count is 140 clocks instead of 250, the decks with a 1 us ramp release reset
        4 us after it (after the preamplifier's wake-up), a range change holds reset 1.5 us, and
-       every deck starts its events as soon as both baselines are taken. One transfer run still
-       takes more than 8 minutes, and the whole CI time is in the README.
+       every deck starts its events as soon as both baselines are taken. The bench clock starts
+       95 ns before rst_n rises and stops during the reset after a range change, because the
+       sequencer needs no clock in reset and the clock's edges are most of a run's CPU time. The
+       CI times are in the README.
      - CI times in the README
    * - D8
      - Supply power is unmeasured with the logic.
@@ -211,7 +213,7 @@ of the changed plan.
    * - E3
      - The decks needed about 223 CPU-minutes before the extracted blocks, the flow and the faults.
      - serious
-     - Settling shortened and each deck cut to its events.
+     - Settling shortened, each deck cut to its events, and no clock while rst_n is low.
      - CPU table in the README
    * - E4
      - Clocking the sequencer's cells through its whole settling count costs about 27 minutes.

@@ -313,3 +313,29 @@ Whole channel at the corners
   bench uses KLU. The noise analysis cannot run with KLU, and its rest points converge with the
   default solver.
 
+
+CI time
+-------
+
+- The whole CI took 32 to 34 minutes on 8 cores and one transfer run 8.0 to 8.9 minutes, against
+  30 and 8. About 60% of a whole-channel run's CPU time goes to the clock source's edges, each a
+  breakpoint for the whole matrix, and every run clocked its supply ramp and the reset after it
+  (5 us, or 11 us in the channel bench) for nothing. The clock reaches only the sequencer, whose
+  reset holds every output without it, so the decks now start the clock 95 ns before rst_n rises
+  and stop it during the reset after a range change. Icarus applies the asynchronous reset only on
+  an edge, so rst_n is driven high for the first 10 ns and then asserted. The channel bench then
+  ran in 178 to 189 s instead of 311 to 322 s at the four corners with the same held errors, and a
+  typical ratio run takes 18748 time points instead of 26092 with the same ratio to within 0.00001
+  (`signoff sim` on both decks, eight runs sharing the cores).
+- The transfer bench still took 43054 time points at slow_hot. Its two smallest events in each
+  range are now followed 1.5 us later instead of 2 us, where their tails are 1 to 2 mV, which
+  brings it to 37750. The pile-up moves the INL at slow_hot from 0.32 to 0.39% FS in the 2 pC
+  range and from 0.20 to 0.27% FS in the 20 pC range. Dropping the 10% events instead gave 33921
+  time points and 0.33 and 0.26% FS, and the KLU solver saved nothing (ngspice on the same deck,
+  three runs sharing the cores).
+- Starting the decks from an operating point with the supply up was tried first. At typical it
+  converged, but at slow_cold Newton found none with the sequencer's outputs all low at time zero
+  (servo off, every switch open), the transient operating point took over, and the channel had not
+  settled 7 us later, so the 2 pC range held nothing. Spacing all of the transfer bench's events
+  1.5 us apart was also rejected, because the shaper's tail is still 5% of the peak 1.5 us after
+  an event and would pile up on the larger events.

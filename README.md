@@ -127,7 +127,7 @@ margins of the preamplifier and integrator schematics at every corner (doc/cross
 | range | static digital | 0 for the 2 pC range, 1 for the 20 pC range; reset after a change |
 | iref | current in | 10 uA reference |
 | thr | analog in | comparator threshold, vbl + 12.5 mV |
-| clk | digital in | 50 MHz |
+| clk | digital in | 50 MHz, needed only while rst_n is high |
 | rst_n | digital in | low until at least 1 us after the supply is up, and for 1.5 us after a range change |
 | out | analog out | held level, 2 pF load |
 | vbl | analog out | baseline reference for the threshold, no load |
@@ -145,7 +145,8 @@ supply ramp of 1 us the preamplifier's input comes up 0.7 to 1.4 us later, and o
 shaper output crosses the threshold for about 1.4 us. A hit while rst_n is low does nothing, and
 one after it restarts the count, so the channel is ready 8 to 9 us after the supply starts to
 rise whichever way rst_n is timed. The whole-channel benches with a 1 us ramp release rst_n 4 us
-after it.
+after it. Every whole-channel bench starts its clock 95 ns before rst_n rises and stops it
+during the reset after a range change.
 
 ## Files
 
