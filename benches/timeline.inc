@@ -12,7 +12,9 @@
 .param range_reset=1.5u
 
 * the clock starts 95 ns before rst_n rises. It reaches only the sequencer, whose reset holds every
-* output without it, and its edges are most of a run's CPU time.
+* output without it, and its edges are most of a run's CPU time. Without its breakpoints a
+* comparator flip during reset stopped two runs with 'timestep too small' at 10 ns steps, so the
+* decks cap the step at 5 ns.
 .param t_clock={t_release - 95n}
 
 * Icarus applies an asynchronous reset only on an edge, so every deck drives rst_n high for its

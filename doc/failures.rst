@@ -327,6 +327,12 @@ CI time
   ran in 178 to 189 s instead of 311 to 322 s at the four corners with the same held errors, and a
   typical ratio run takes 18748 time points instead of 26092 with the same ratio to within 0.00001
   (`signoff sim` on both decks, eight runs sharing the cores).
+- The first clean-clone run with the clock stopped in reset lost two of the 32 ratio runs (slow_cold
+  sample 4 at 4.48 us and fast_cold sample 2 at 12.72 us) to 'timestep too small', each where the
+  comparator flipped during a reset. The clock's breakpoints had kept every step short, and
+  without them the steps grew to the 10 ns limit. The decks now cap the step at 5 ns, which let
+  both runs finish (ngspice on their run folders) for about 3% more time points. A cap of 3 ns
+  cost 17% and 2 ns more.
 - The transfer bench still took 43054 time points at slow_hot. Its two smallest events in each
   range are now followed 1.5 us later instead of 2 us, where their tails are 1 to 2 mV, which
   brings it to 37750. The pile-up moves the INL at slow_hot from 0.32 to 0.39% FS in the 2 pC
