@@ -28,19 +28,19 @@ buffer drives off the channel while the other waits for the next event.
 
 The preamplifier and integrator are simulated from their extracted layouts (capacitance only,
 parallel fingers merged), and every other block from its schematic with estimated wire loads.
-The figures come from `bash .ci/run` in a clean clone of commit 31678dc, where
+The figures come from `bash .ci/run` in a clean clone of commit 797503f, where
 `signoff run signoff/channel.toml` ended SIGNOFF OPEN: every failure is on the pending list.
 A run writes its full table to `build/signoff/channel/spec/table.md`.
 
 | row | limit | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| gain, 2 pC range (mV/pC) | 200 to 300 | 254.3 | 234.9 | 229.4 | 267.8 |
-| gain ratio, 20 pC over 2 pC, 8 samples | 0.095 to 0.105 | 0.0995 to 0.1017 | 0.1011 to 0.1025 | 0.1018 to 0.1023 | 0.1021 to 0.1032 |
-| INL, 2 pC range (% FS) | at most 2.5 | 0.30 | 0.92 | 0.32 | 1.37 |
-| INL, 20 pC range (% FS) | at most 2.5 | 0.57 | 1.00 | 0.20 | 0.77 |
+| gain, 2 pC range (mV/pC) | 200 to 300 | 254.3 | 234.7 | 229.2 | 267.7 |
+| gain ratio, 20 pC over 2 pC, 8 samples | 0.095 to 0.105 | 0.0995 to 0.1017 | 0.1011 to 0.1026 | 0.1018 to 0.1023 | 0.1021 to 0.1032 |
+| INL, 2 pC range (% FS) | at most 2.5 | 0.29 | 0.95 | 0.39 | 1.38 |
+| INL, 20 pC range (% FS) | at most 2.5 | 0.58 | 1.02 | 0.27 | 0.73 |
 | ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.12 | 2.20 | 2.42 | 1.91 |
 | Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 178 / 174 | 163 / 157 | 228 / 224 | 150 / 147 |
-| peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 282.5 / 263.1 | 322.0 / 303.9 | 336.3 / 318.0 | 237.7 / 222.1 |
+| peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 282.5 / 263.1 | 322.0 / 304.0 | 336.3 / 317.1 | 237.7 / 222.1 |
 | held error of a burst (%) | at most 20 | 2.8 | 9.4 | 9.7 | 3.3 |
 | phase margin, preamplifier with detector, worst of six currents (deg) | at least 45 | -221.2 | -210.4 | -42.1 | -239.4 |
 | phase margin, preamplifier at rest, 2 pC / 20 pC range (deg) | | 48.8 / 48.6 | 46.1 / 45.6 | 51.8 / 51.3 | 47.5 / 47.6 |
@@ -57,20 +57,26 @@ A run writes its full table to `build/signoff/channel/spec/table.md`.
 
 At typical the threshold bench takes 30 fixed-seed mismatch samples: the threshold offset's
 mean plus and minus 3 sigma lies within -2.32 and 2.03 mV, and the hysteresis ranges from 3.28 to
-3.82 mV. The whole .ci/run took 33.9 minutes on 8 cores, and the table below gives each bench's
-wall time per run with eight runs sharing the cores (from the run folders' file times).
+3.82 mV. The whole .ci/run took 21.6 minutes on 8 cores (157 minutes of CPU), and the table
+below gives each bench's wall time per run with eight runs sharing the cores (from the run
+folders' file times).
 
 | bench | runs | time per run (s) |
 |---|---|---|
-| ratio | 32 | 237 to 333 |
-| transfer | 4 | 482 to 536 |
-| channel | 4 | 292 to 309 |
-| droop | 4 | 261 to 291 |
-| power | 1 | 186 |
-| stability | 4 | 90 to 110 |
-| noise | 4 | 76 to 94 |
-| threshold | 34 | 12 to 37 |
-| zin | 4 | 8 to 20 |
+| transfer | 4 | 361 to 395 |
+| ratio | 32 | 144 to 188 |
+| droop | 4 | 157 to 175 |
+| channel | 4 | 132 to 146 |
+| power | 1 | 103 |
+| stability | 4 | 70 to 83 |
+| noise | 4 | 32 to 46 |
+| threshold | 34 | 12 to 29 |
+| zin | 4 | 5 to 13 |
+
+The transfer bench's events are 2 us apart, except that the 5% and 10% events are followed 1.5 us
+later, to keep the run under 8 minutes. Each event sits on the tail of the one before it, by up to
+2.1 mV before the 25% event and 2.7 mV before the full-scale event (slow_hot, same run), and the
+INL figures include it.
 
 The comparator's input pair couples the rising pulse into thr. With the benches' 10 kohm
 threshold source, thr rises by 1 to 2 mV where a 5% event crosses it and by about 10 mV during a
