@@ -4,11 +4,8 @@ channel: burst of three events on alternating capacitors from a slow supply ramp
 .include $ROOT/benches/pins.inc
 .param supply_start=0 supply_ramp=10u reset_after_ramp=1u tdet=40.27n
 .include $ROOT/benches/timeline.inc
-.include $ROOT/benches/clock.inc
+.include $ROOT/benches/one_range.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
-
-vrange range 0 0
-vreset rst_n 0 pwl(0 {vdd} {t_assert} {vdd} {t_assert + 0.5n} 0 {t_release} 0 {t_release + 0.5n} {vdd})
 
 * each event arrives while the one before it is read
 .param spacing=2u

@@ -4,11 +4,9 @@ droop: a held full-scale level 0.5 us and 10.5 us after the hold
 .include $ROOT/benches/pins.inc
 .param supply_start=0 supply_ramp=1u reset_after_ramp=4u tdet=40.27n
 .include $ROOT/benches/timeline.inc
-.include $ROOT/benches/clock.inc
+.include $ROOT/benches/one_range.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 
-vrange range 0 0
-vreset rst_n 0 pwl(0 {vdd} {t_assert} {vdd} {t_assert + 0.5n} 0 {t_release} 0 {t_release + 0.5n} {vdd})
 ievent1 det_current 0 exp(0 {2p/tdet} {t_ready} 0.23n {t_ready + 0.5n} 40n)
 .csparam t_stop={t_ready + 11.2u}
 
