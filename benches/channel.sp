@@ -18,7 +18,7 @@ ievent3 det_current 0 exp(0 {1.5p/tdet} {t_ready + 2 * spacing} 0.23n {t_ready +
 .control
 set num_threads=1
 save i(vdetector) range rst_n out valid selected vbl xchannel.so xchannel.io xchannel.xcore.vri xchannel.park xchannel.ra xchannel.rb
-tran 10n $&t_stop 0 5n uic
+tran 10n $&t_stop 0 $&max_step uic
 let shaper_error = 1000*(v(xchannel.so)-v(vbl))
 let integrator_error = 1000*(v(xchannel.io)-v(xchannel.xcore.vri))
 meas tran shaper_baseline_mv find shaper_error at=$&t_baseline

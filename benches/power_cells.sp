@@ -13,7 +13,7 @@ ievent1 det_current 0 exp(0 {2p/tdet} {t_ready} 0.23n {t_ready + 0.5n} 40n)
 .control
 set num_threads=1
 save i(vdetector) rst_n vdd_pin i(vsupply)
-tran 10n $&t_stop 0 5n uic
+tran 10n $&t_stop 0 $&max_step uic
 let idet = i(vdetector)
 let supply_v = v(vdd_pin)
 let supply_i = -i(vsupply)

@@ -19,7 +19,7 @@ ievent4 det_current 0 exp(0 {15p/tdet} {t_ready2 + spacing} 0.23n {t_ready2 + sp
 .control
 set num_threads=1
 save i(vdetector) range rst_n out valid selected xchannel.so
-tran 10n $&t_stop 0 5n uic
+tran 10n $&t_stop 0 $&max_step uic
 let idet = i(vdetector)
 let shaper = v(xchannel.so)
 set wr_singlescale

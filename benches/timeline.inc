@@ -16,6 +16,7 @@
 * comparator flip during reset stopped two runs with 'timestep too small' at 10 ns steps, so the
 * decks cap the step at 5 ns.
 .param t_clock={t_release - 95n}
+.csparam max_step=5n
 
 * Icarus applies an asynchronous reset only on an edge, so every deck drives rst_n high for its
 * first 10 ns and then asserts it
