@@ -335,8 +335,9 @@ CI time
   cost 17% and 2 ns more.
 - The transfer bench still took 43054 time points at slow_hot. Its two smallest events in each
   range are now followed 1.5 us later instead of 2 us, where their tails are 1 to 2 mV, which
-  brings it to 37750. The pile-up moves the INL at slow_hot from 0.32 to 0.39% FS in the 2 pC
-  range and from 0.20 to 0.27% FS in the 20 pC range. Dropping the 10% events instead gave 33921
+  brings it to 37750. The pile-up moves the INL at slow_hot (extracted preamplifier and
+  integrator) from 0.32 to 0.39% FS in the 2 pC range and from 0.20 to 0.27% FS in the 20 pC
+  range. Dropping the 10% events instead gave 33921
   time points and 0.33 and 0.26% FS, and the KLU solver saved nothing (ngspice on the same deck,
   three runs sharing the cores).
 - Starting the decks from an operating point with the supply up was tried first. At typical it
