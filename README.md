@@ -73,6 +73,10 @@ folders' file times).
 | threshold | 34 | 12 to 29 |
 | zin | 4 | 5 to 13 |
 
+A second clean-clone run, of commit 31b1efe with the same decks and time points within 2%, took
+28.0 minutes (206 minutes of CPU) on the same machine. Every bench ran about 30% slower there, the
+unchanged noise and stability benches too, and a transfer run took 428 to 469 s.
+
 The transfer bench's events are 2 us apart, except that the 5% and 10% events are followed 1.5 us
 later, to keep the run under 8 minutes. Each event sits on the tail of the one before it, by up to
 2.1 mV before the 25% event and 2.7 mV before the full-scale event (slow_hot, same run), and the
