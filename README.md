@@ -73,8 +73,8 @@ folders' file times).
 | threshold | 34 | 12 to 29 |
 | zin | 4 | 5 to 13 |
 
-A second clean-clone run, of commit 31b1efe with the same decks and time points within 2%, took
-28.0 minutes (206 minutes of CPU) on the same machine. Every bench ran about 30% slower there, the
+A second clean-clone run, of commit 31b1efe, whose decks differ only in shared lines moved into
+include files, gave the same figures and took 28.0 minutes (206 minutes of CPU) on the same machine. Every bench ran about 30% slower there, the
 unchanged noise and stability benches too, and a transfer run took 428 to 469 s.
 
 The transfer bench's events are 2 us apart, except that the 5% and 10% events are followed 1.5 us
