@@ -7,13 +7,13 @@ channel: burst of three events on alternating capacitors from a slow supply ramp
 .include $ROOT/benches/one_range.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 
-* each event arrives while the one before it is read
+* each event arrives while the one before it is read, at 0, 5 and 10 ns after a rising clock edge
 .param spacing=2u
 .csparam t_baseline={t_ready - 0.1u}
 .csparam t_stop={t_ready + 2 * spacing + 1.2u}
-ievent1 det_current 0 exp(0 {1.0p/tdet} {t_ready} 0.23n {t_ready + 0.5n} 40n)
-ievent2 det_current 0 exp(0 {0.5p/tdet} {t_ready + spacing} 0.23n {t_ready + spacing + 0.5n} 40n)
-ievent3 det_current 0 exp(0 {1.5p/tdet} {t_ready + 2 * spacing} 0.23n {t_ready + 2 * spacing + 0.5n} 40n)
+ievent1 det_current 0 exp(0 {1.0p/tdet} {t_ready + 5n} 0.23n {t_ready + 5.5n} 40n)
+ievent2 det_current 0 exp(0 {0.5p/tdet} {t_ready + spacing + 10n} 0.23n {t_ready + spacing + 10.5n} 40n)
+ievent3 det_current 0 exp(0 {1.5p/tdet} {t_ready + 2 * spacing + 15n} 0.23n {t_ready + 2 * spacing + 15.5n} 40n)
 
 .control
 set num_threads=1

@@ -7,6 +7,7 @@ power_cells: supply power with the sequencer as the kit transistor cells, clock 
 .include $ROOT/benches/one_range.inc
 xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 
+* the event keeps the phase of t_ready, 15 ns after a rising clock edge, which does not move the power
 ievent1 det_current 0 exp(0 {2p/tdet} {t_ready} 0.23n {t_ready + 0.5n} 40n)
 .csparam t_stop={t_ready + 4.2u}
 

@@ -11,10 +11,12 @@ xchannel in range iref thr clk rst_n out vbl hit valid selected vdd vss channel
 .include $ROOT/benches/range_change.inc
 .csparam t_stop={t_ready2 + spacing + 1u}
 
-ievent1 det_current 0 exp(0 {0.1p/tdet} {t_ready} 0.23n {t_ready + 0.5n} 40n)
-ievent2 det_current 0 exp(0 {1.5p/tdet} {t_ready + spacing} 0.23n {t_ready + spacing + 0.5n} 40n)
-ievent3 det_current 0 exp(0 {1p/tdet} {t_ready2} 0.23n {t_ready2 + 0.5n} 40n)
-ievent4 det_current 0 exp(0 {15p/tdet} {t_ready2 + spacing} 0.23n {t_ready2 + spacing + 0.5n} 40n)
+* each range's two events 10 ns apart in phase, the 75% events at 10 ns in the 2 pC range and at
+* 0 ns in the 20 pC range
+ievent1 det_current 0 exp(0 {0.1p/tdet} {t_ready + 5n} 0.23n {t_ready + 5.5n} 40n)
+ievent2 det_current 0 exp(0 {1.5p/tdet} {t_ready + spacing + 15n} 0.23n {t_ready + spacing + 15.5n} 40n)
+ievent3 det_current 0 exp(0 {1p/tdet} {t_ready2 + 15n} 0.23n {t_ready2 + 15.5n} 40n)
+ievent4 det_current 0 exp(0 {15p/tdet} {t_ready2 + spacing + 5n} 0.23n {t_ready2 + spacing + 5.5n} 40n)
 
 .control
 set num_threads=1

@@ -12,6 +12,10 @@ PEAK_CENTRE = 280e-9            # s, middle of the peaking-time limits
 PEAK_SHARE = 0.25               # least share of full scale whose pulse gives a peaking time
 HOLD_BEFORE_VALID = 120e-9      # s from the input-side switch opening to valid
 TRACK_BEFORE_VALID = 140e-9     # s from the vtrk-side switch opening to valid
+RELEASE_BEFORE_VALID = 80e-9    # s from the released capacitor's tracking switches closing to valid
+RELEASE_MARGIN = 1e-9           # s that the peak search stops short of that closing
+SWITCH_KICKS = (140e-9, 120e-9, 100e-9)   # s before valid of the hold's switch edges up to the release
+KICK_LENGTH = 10e-9             # s after each of them that the shaper rings
 FULL_SCALE = (2e-12, 20e-12)    # C, by range
 
 WAVE_COLUMNS = ("time", "idet", "range", "rst_n", "shaper", "out", "valid", "selected")
@@ -157,17 +161,25 @@ def reads(data):
 
 
 def amplitudes(data):
-    """Held amplitude of each event against its own capacitor's last baseline after reset."""
+    """Held amplitude of each event against its own capacitor's last baseline after reset.
+
+    A range change restarts the baselines as a reset does, so it also starts a new segment.
+    """
     time = data["time"]
-    resets = crossings(time, data["rst_n"], logic_level(data), rising=True)
+    level = logic_level(data)
+    resets = crossings(time, data["rst_n"], level, rising=True)
     if not resets:
         raise ReadoutError("rst_n never rises")
+    starts = list(resets)
+    if "range" in data:
+        starts += [change for change in crossings(time, data["range"], level) if change > resets[0]]
+    starts.sort()
     all_events, all_reads = events(data), reads(data)
     if not all_events:
         raise ReadoutError("no detector events")
     results = []
-    for number, start in enumerate(resets):
-        stop = resets[number + 1] if number + 1 < len(resets) else math.inf
+    for number, start in enumerate(starts):
+        stop = starts[number + 1] if number + 1 < len(starts) else math.inf
         segment_events = [event for event in all_events if start <= event["start"] < stop]
         segment_reads = [read for read in all_reads if start <= read["time"] < stop]
         if not segment_events:
@@ -190,29 +202,33 @@ def amplitudes(data):
     return results
 
 
-def peak_time(data, start, stop=None):
-    """Delay of the shaper maximum after an event, searched up to the hold if one is given.
+def peak_time(data, start, stop=None, skip=()):
+    """Delay of the shaper maximum after an event, searched up to stop if one is given.
 
     The maximum is refined by a parabola through the largest sample and its neighbours, because
     the run's time points can be 10 ns apart on a flat top. A maximum on the last sample means the
-    shaper was still rising where the search had to end, so the peak was not seen.
+    shaper was still rising where the search had to end, so the peak was not seen. Samples inside
+    the (from, to) spans of skip are left out.
     """
     time, shaper = data["time"], data["shaper"]
     stop = start + PEAK_WINDOW if stop is None else min(stop, start + PEAK_WINDOW)
-    window = [index for index, moment in enumerate(time) if start <= moment <= stop]
+    window = [index for index, moment in enumerate(time)
+              if start <= moment <= stop and not any(low <= moment <= high for low, high in skip)]
     if len(window) < 3:
         raise ReadoutError("no shaper samples after an event")
-    best = max(window, key=lambda index: shaper[index])
-    if best == window[-1]:
+    place = max(range(len(window)), key=lambda number: shaper[window[number]])
+    if place == len(window) - 1:
         raise ReadoutError(f"the shaper still rises {1e9 * (stop - start):.0f} ns after an event, where the search ends")
-    if best == window[0]:
+    if place == 0:
         raise ReadoutError("the shaper only falls after an event")
     # neighbours at distinct times, because a breakpoint can repeat a time point
-    before, after = best - 1, best + 1
-    while before > window[0] and time[before] >= time[best]:
+    best = window[place]
+    before, after = place - 1, place + 1
+    while before > 0 and time[window[before]] >= time[best]:
         before -= 1
-    while after < window[-1] and time[after] <= time[best]:
+    while after < len(window) - 1 and time[window[after]] <= time[best]:
         after += 1
+    before, after = window[before], window[after]
     if not time[before] < time[best] < time[after]:
         return time[best] - start
     return vertex((time[before], time[best], time[after]), (shaper[before], shaper[best], shaper[after])) - start
@@ -253,17 +269,30 @@ def nonlinearity_pct(points, full_scale):
 def worst_peak_ns(data, chosen, full_scale):
     """Peaking time farthest from the middle of its limits, over events of a quarter of range or more.
 
-    Smaller pulses sit on baseline movements of a few mV, which move their maximum. Opening the
-    tracking capacitor disturbs the shaper too, so the search ends where the held capacitor's
-    first switch opens.
+    Smaller pulses sit on baseline movements of a few mV, which move their maximum. The hold can
+    come before the peak, so the search runs past it and ends just before the released capacitor
+    starts tracking, whose old charge kicks the shaper.
     """
     times = []
     for event in [event for event in chosen if event["charge"] >= PEAK_SHARE * full_scale]:
-        stop = None if event["read_time"] is None else event["read_time"] - TRACK_BEFORE_VALID
-        times.append(peak_time(data, event["start"], stop))
+        times.append(peak_time(data, event["start"], search_end(event), kicks(event)))
     if not times:
         raise ReadoutError("no event of a quarter of range or more for the peaking time")
     return 1e9 * max(times, key=lambda value: abs(value - PEAK_CENTRE))
+
+
+def search_end(event):
+    if event["read_time"] is None:
+        return None
+    return event["read_time"] - RELEASE_BEFORE_VALID - RELEASE_MARGIN
+
+
+def kicks(event):
+    """Spans after the hold's switch edges, where charge injection rings on the shaper output."""
+    if event["read_time"] is None:
+        return ()
+    return tuple((event["read_time"] - before - RELEASE_MARGIN, event["read_time"] - before + KICK_LENGTH)
+                 for before in SWITCH_KICKS)
 
 
 def by_range(results, number):
@@ -309,6 +338,34 @@ def ratio(data):
     if low == 0:
         raise ReadoutError("no gain in the 2 pC range")
     return {"ratio_20pc": two_point_slope(by_range(results, 1)) / low}
+
+
+def phase(data):
+    """Change of a full-scale level held at two phases of the clock, and each hold against its peak.
+
+    The deck's first event primes the channel, so that both measured events follow the same
+    history, and the last two are compared.
+    """
+    results = amplitudes(data)
+    if len(results) != 3:
+        raise ReadoutError(f"{len(results)} events, expected three")
+    if len({result["range"] for result in results}) != 1:
+        raise ReadoutError("the events are in different ranges")
+    if any(result["amplitude"] is None for result in results):
+        raise ReadoutError("an event was never held")
+    _, first, second = results
+    if first["amplitude"] <= 0:
+        raise ReadoutError("the first measured event holds no amplitude")
+    figures = {"phase_change_pct": 100 * abs(second["amplitude"] - first["amplitude"]) / first["amplitude"]}
+    for name, result in (("hold_after_peak_0_ns", first), ("hold_after_peak_10_ns", second)):
+        try:
+            peak = peak_time(data, result["start"], search_end(result), kicks(result))
+        except ReadoutError as error:
+            print(f"readout: {name}: {error}", file=sys.stderr)
+            continue
+        hold = result["read_time"] - TRACK_BEFORE_VALID - result["start"]
+        figures[name] = 1e9 * (hold - peak)
+    return figures
 
 
 def open_loop_mv(data):
@@ -367,6 +424,7 @@ BENCHES = {
     "ratio": (ratio, WAVE_COLUMNS),
     "channel": (channel, WAVE_COLUMNS + ("park", "ra", "rb")),
     "droop": (droop, WAVE_COLUMNS),
+    "phase": (phase, WAVE_COLUMNS),
     "power": (power, ("time", "idet", "rst_n", "supply_v", "supply_i")),
     "power_cells": (lambda data: power(data, "supply_mw"), ("time", "idet", "rst_n", "supply_v", "supply_i")),
 }

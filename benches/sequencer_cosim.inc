@@ -1,7 +1,7 @@
 * sequencer rtl in icarus, bridged to the channel's logic levels
-.subckt sequencer clk rst_n hit ta_v ta_i ra tb_v tb_i rb park quiet fast valid selected vdd vss
-ain [clk rst_n hit] [dclk drst_n dhit] sequencer_in
-aseq [dclk drst_n dhit] [dta_v dta_i dra dtb_v dtb_i drb dpark dquiet dfast dvalid dselected] sequencer_rtl
+.subckt sequencer clk rst_n hit range ta_v ta_i ra tb_v tb_i rb park quiet fast valid selected vdd vss
+ain [clk rst_n hit range] [dclk drst_n dhit drange] sequencer_in
+aseq [dclk drst_n dhit drange] [dta_v dta_i dra dtb_v dtb_i drb dpark dquiet dfast dvalid dselected] sequencer_rtl
 aout [dta_v dta_i dra dtb_v dtb_i drb dpark dquiet dfast dvalid dselected] [ta_v ta_i ra tb_v tb_i rb park quiet fast valid selected] sequencer_out
 * one switching level: a time point between two levels reaches icarus as x, and a clock edge through
 * x counts twice while a hit sampled as x never leaves the synchroniser

@@ -1,15 +1,17 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int PEAK_COUNT    = 9,
-    parameter int SETTLE_CYCLES = 140,
-    parameter int GAP_CYCLES    = 16,
-    parameter int QUIET_DELAY   = 50,
-    parameter int STUCK_CYCLES  = 250
+    parameter int PEAK_COUNT_2PC  = 7,
+    parameter int PEAK_COUNT_20PC = 7,
+    parameter int SETTLE_CYCLES   = 140,
+    parameter int GAP_CYCLES      = 16,
+    parameter int QUIET_DELAY     = 50,
+    parameter int STUCK_CYCLES    = 250
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic hit,
+    input  logic range,
     output logic ta_v,
     output logic ta_i,
     output logic ra,
@@ -29,7 +31,8 @@ module sequencer #(
         SWAP,
         IDLE,
         COUNT,
-        WAIT_LOW
+        WAIT_LOW,
+        RESTART
     } state_t;
 
     // swap steps, one clock apart, so every break leads its make
@@ -48,8 +51,14 @@ module sequencer #(
     logic       baseline;
     logic       baselines_left;
     logic       disturbed;
+    logic       range_meta, range_sync, range_last;
+    logic [2:0] range_fill;
 
     wire hit_rise = hit_sync & ~hit_last;
+
+    // the comparison waits until range_last holds a sampled pin, so leaving reset is no change
+    wire range_change = range_fill[2] & (range_sync ^ range_last);
+    wire [7:0] peak_count = range_sync ? 8'(PEAK_COUNT_20PC) : 8'(PEAK_COUNT_2PC);
 
     // a capacitor that starts tracking kicks the shaper output for about 10 ns, so settling and
     // baselines only restart on a hit seen on three clocks in a row
@@ -67,6 +76,21 @@ module sequencer #(
             hit_sync   <= hit_meta;
             hit_last   <= hit_sync;
             hit_before <= hit_last;
+        end
+    end
+
+    // range synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            range_meta <= 1'b0;
+            range_sync <= 1'b0;
+            range_last <= 1'b0;
+            range_fill <= 3'b000;
+        end else begin
+            range_meta <= range;
+            range_sync <= range_meta;
+            range_last <= range_sync;
+            range_fill <= {range_fill[1:0], 1'b1};
         end
     end
 
@@ -89,8 +113,31 @@ module sequencer #(
             fast           <= 1'b1;
             valid          <= 1'b0;
             selected       <= 1'b0;
+        end else if (range_change) begin
+            // back to the reset state from anywhere: every switch that must end open breaks
+            // here, and park and the A tracking switches make on the next clock. In the read gap
+            // of a swap park makes at once, so the buffer is never open for two clocks.
+            state          <= RESTART;
+            timer          <= 8'd0;
+            baselines_left <= 1'b0;
+            disturbed      <= 1'b0;
+            ra             <= 1'b0;
+            rb             <= 1'b0;
+            tb_v           <= 1'b0;
+            tb_i           <= 1'b0;
+            quiet          <= 1'b0;
+            fast           <= 1'b1;
+            if (!ra && !rb) park <= 1'b1;
         end else begin
             case (state)
+
+                RESTART: begin
+                    park  <= 1'b1;
+                    ta_v  <= 1'b1;
+                    ta_i  <= 1'b1;
+                    timer <= 8'd0;
+                    state <= SETTLE;
+                end
 
                 // servo in fast mode until the input has been quiet long enough
                 SETTLE: begin
@@ -138,7 +185,7 @@ module sequencer #(
 
                 // hits are ignored from here until the swap is over
                 COUNT: begin
-                    if (timer == 8'(PEAK_COUNT - 1)) begin
+                    if (timer == peak_count - 8'd1) begin
                         timer    <= 8'd0;
                         target   <= ~ta_i;
                         baseline <= 1'b0;

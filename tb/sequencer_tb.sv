@@ -7,6 +7,7 @@ module sequencer_tb;
     logic clk = 1'b0;
     logic rst_n;
     logic hit = 1'bx;
+    logic range = 1'b0;
     logic ta_v, ta_i, ra, tb_v, tb_i, rb, park, quiet, fast, valid, selected;
 
     int failures = 0;
@@ -15,16 +16,18 @@ module sequencer_tb;
 
     sequencer dut (.*);
 
-    int PEAK_COUNT, SETTLE_CYCLES, GAP_CYCLES, QUIET_DELAY, STUCK_CYCLES, HOLD_LATENCY;
+    int SETTLE_CYCLES, GAP_CYCLES, QUIET_DELAY, STUCK_CYCLES;
     initial begin
-        PEAK_COUNT    = dut.PEAK_COUNT;
         SETTLE_CYCLES = dut.SETTLE_CYCLES;
         GAP_CYCLES    = dut.GAP_CYCLES;
         QUIET_DELAY   = dut.QUIET_DELAY;
         STUCK_CYCLES  = dut.STUCK_CYCLES;
-        // clocks from a hit raised just after an edge to the input-side switch opening
-        HOLD_LATENCY  = PEAK_COUNT + 5;
     end
+
+    // clocks from a hit raised just after an edge to the input-side switch opening
+    function automatic int hold_latency_now();
+        return (range ? dut.PEAK_COUNT_20PC : dut.PEAK_COUNT_2PC) + 5;
+    endfunction
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -127,7 +130,8 @@ module sequencer_tb;
             end
             hold_latency(clocks, expect_b);
         join
-        if (clocks != HOLD_LATENCY) fail($sformatf("hold after %0d clocks, expected %0d", clocks, HOLD_LATENCY));
+        if (clocks != hold_latency_now())
+            fail($sformatf("hold after %0d clocks, expected %0d", clocks, hold_latency_now()));
         wait_cycles(8);
         if (reads != reads_before + 1) fail($sformatf("%0d reads for one event", reads - reads_before));
         if (selected !== expect_b) fail("wrong capacitor selected");
@@ -147,6 +151,49 @@ module sequencer_tb;
     endtask
 
     int clocks, first_fast_drop;
+
+    function automatic bit reset_state();
+        return fast && !quiet && park && ta_v && ta_i && !tb_v && !tb_i && !ra && !rb;
+    endfunction
+
+    // clocks from rst_n rising to the end of the fast mode, with hit low
+    task automatic first_settle(output int count);
+        #1 rst_n = 1'b0;
+        wait_cycles(5);
+        #1 rst_n = 1'b1;
+        reads = 0;
+        count = 0;
+        while (fast && count < 2000) begin
+            @(posedge clk);
+            #1 count++;
+        end
+    endtask
+
+    // a range change from wherever the sequencer is: the reset state within four clocks, a full
+    // settle, both baselines and then an event held with the new range's count
+    task automatic change_range(input string where);
+        int settle, reads_before;
+        #1 range = ~range;
+        wait_cycles(4);
+        #1 if (!reset_state()) fail($sformatf("range change %s: no reset state four clocks later", where));
+        settle = 0;
+        while (fast && settle < 4000) begin
+            @(posedge clk);
+            #1 settle++;
+        end
+        if (settle < SETTLE_CYCLES - 4)
+            fail($sformatf("range change %s: fast dropped %0d clocks later", where, settle));
+        wait (!hit);
+        reads_before = reads;
+        clocks = 0;
+        wait_reads(reads_before + 2, 300);
+        if (reads != reads_before + 2) fail($sformatf("range change %s: %0d baseline reads", where, reads - reads_before));
+        wait_cycles(2);
+        if (selected !== 1'b1 || !rb || !ta_i || !ta_v || !quiet)
+            fail($sformatf("range change %s: state after the baselines", where));
+        event_at_idle(1'b0, 30);
+        expect_quiet_after_fall(30);
+    endtask
 
     task automatic reset_pulse();
         #1 rst_n = 1'b0;
@@ -234,7 +281,7 @@ module sequencer_tb;
         reads = 0;
         @(posedge clk);
         #1 hit = 1'b1;
-        wait_cycles(HOLD_LATENCY + 10);
+        wait_cycles(hold_latency_now() + 10);
         if (reads != 1) fail("no read for the stuck event");
         if (quiet) fail("quiet high too early with a stuck hit");
         wait_cycles(STUCK_CYCLES + 5);
@@ -266,13 +313,64 @@ module sequencer_tb;
         if (reads != 3) fail($sformatf("%0d reads after the repeated baselines", reads));
         if (clocks < SETTLE_CYCLES + 2 * GAP_CYCLES) fail("baselines repeated without a settle");
 
+        // leaving reset in the 20 pC range is no range change
+        range = 1'b0;
+        first_settle(first_fast_drop);
+        range = 1'b1;
+        first_settle(clocks);
+        if (clocks != first_fast_drop) fail($sformatf("settle of %0d clocks in the 20 pC range, %0d in the 2 pC range",
+                                                       clocks, first_fast_drop));
+        clocks = 0;
+        wait_reads(2, 200);
+
+        // range changes in both directions from idle, while B is read
+        event_at_idle(1'b0, 30);
+        expect_quiet_after_fall(30);
+        change_range("at idle");
+        change_range("at idle, back");
+
+        // range changes at every clock of an event, from its hit to well after its read
+        for (int offset = 0; offset < 32; offset++) begin
+            @(posedge clk);
+            #1 hit = 1'b1;
+            fork
+                begin
+                    wait_cycles(6);
+                    #1 hit = 1'b0;
+                end
+                begin
+                    wait_cycles(offset);
+                    change_range($sformatf("%0d clocks into an event", offset));
+                end
+            join
+        end
+
+        // range changes at every clock of the settle's end and both baseline holds
+        for (int offset = -4; offset < 2 * (GAP_CYCLES + 8) + 4; offset++) begin
+            reset_pulse();
+            wait_cycles(SETTLE_CYCLES + offset);
+            change_range($sformatf("%0d clocks after the settle", offset));
+        end
+
+        // a range change while a stuck hit keeps the sequencer waiting for it to fall
+        @(posedge clk);
+        #1 hit = 1'b1;
+        wait_cycles(hold_latency_now() + 20);
+        fork
+            begin
+                wait_cycles(10);
+                #1 hit = 1'b0;
+            end
+            change_range("with a stuck hit");
+        join
+
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
         $finish;
     end
 
     initial begin
-        #1ms;
+        #20ms;
         $display("FAIL: bench timed out");
         $display("failures = %0d", failures + 1);
         $display("reset_unknowns = %0d", reset_unknowns);

@@ -29,6 +29,8 @@ class Waves:
         self.peaks = {}           # start -> peak delay
         self.drift = 0.0          # V/s on the output after the last toggle
         self.open_slew = 0.0      # V/s on the output while the buffer is open loop
+        self.range_moves = None   # times at which the range pin toggles, else it moves in each reset
+        self.kick = 0.0           # V on the shaper for 2 ns from each hold, 140 ns before valid
 
     def baseline(self, time, capacitor, level):
         self.toggles.append((time, capacitor, level))
@@ -51,15 +53,19 @@ class Waves:
             active = [reset for reset in self.resets if reset <= time]
             rst_n = VDD if active and time >= active[-1] + 5e-6 else 0.0
             current = sum(exponential(start, charge, time) for start, charge, _ in self.events)
-            range_ = 0.0
-            for start, _, number in self.events:
-                if start - 1e-6 <= time:
-                    range_ = VDD * number
+            if self.range_moves is None:
+                upcoming = [number for start, _, number in self.events if start >= (active[-1] if active else 0.0)]
+                range_ = VDD * upcoming[0] if upcoming else 0.0
+            else:
+                range_ = VDD * (sum(move <= time for move in self.range_moves) % 2)
             shaper = 0.3
             for start, peak in self.peaks.items():
                 if time >= start:
                     x = (time - start) / peak
                     shaper += 0.2 * x * math.exp(1 - x)
+            for toggle, _, _ in toggles:
+                if toggle - 140e-9 <= time < toggle - 138e-9:
+                    shaper += self.kick
             passed = [toggle for toggle in toggles if toggle[0] <= time]
             valid = VDD * (len(passed) % 2)
             selected = VDD * passed[-1][1] if passed else 0.0
@@ -255,7 +261,7 @@ def test_open_loop_excursion_known_answer(tmp_path):
 def test_peak_still_rising_at_the_hold_is_not_a_figure(tmp_path):
     waves = transfer_waves(0.25e12, 0.025e12, peaks=(450e-9, 450e-9))
     figures = readout.transfer(waves.write(tmp_path))
-    # read 500 ns after the start, so the search ends on the rising edge 140 ns before that
+    # read 500 ns after the start, so the search ends on the rising edge 81 ns before that
     assert "peak_2pc_ns" not in figures
     assert figures["peak_20pc_ns"] == pytest.approx(280, abs=3)
     assert figures["gain_2pc_mv_per_pc"] == pytest.approx(250, rel=0.01)
@@ -322,3 +328,84 @@ def test_peak_with_a_repeated_time_point():
     data["time"].insert(index, data["time"][index])
     data["shaper"].insert(index, data["shaper"][index])
     assert readout.peak_time(data, start) == pytest.approx(283e-9, abs=1e-9)
+
+
+def test_peak_after_the_hold_is_found(tmp_path):
+    # held 360 ns after the start, the released capacitor tracks from 420 ns
+    waves = transfer_waves(0.25e12, 0.025e12, peaks=(400e-9, 400e-9))
+    waves.kick = 0.05
+    figures = readout.transfer(waves.write(tmp_path))
+    assert figures["peak_2pc_ns"] == pytest.approx(400, abs=3)
+    assert figures["peak_20pc_ns"] == pytest.approx(280, abs=3)
+
+
+def test_kick_at_the_hold_is_not_the_peak(tmp_path):
+    waves = transfer_waves(0.25e12, 0.025e12, peaks=(340e-9, 340e-9))
+    waves.kick = 0.05
+    assert readout.transfer(waves.write(tmp_path))["peak_2pc_ns"] == pytest.approx(340, abs=3)
+
+
+def test_range_change_without_reset_takes_new_baselines(tmp_path):
+    waves = Waves(stop=70e-6)
+    waves.range_moves = (30e-6,)
+    waves.baseline(10.4e-6, 0, 0.300)
+    waves.baseline(10.8e-6, 1, 0.310)
+    waves.event(12e-6, 1e-12, 0.25, 0, 0.300)
+    waves.event(16e-6, 2e-12, 0.5, 1, 0.310)
+    waves.baseline(34.4e-6, 0, 0.350)
+    waves.baseline(34.8e-6, 1, 0.370)
+    waves.event(36e-6, 10e-12, 0.25, 0, 0.350, range_=1)
+    waves.event(40e-6, 20e-12, 0.5, 1, 0.370, range_=1)
+    results = readout.amplitudes(waves.write(tmp_path))
+    assert [result["range"] for result in results] == [0, 0, 1, 1]
+    assert [result["amplitude"] for result in results] == pytest.approx([0.25, 0.5, 0.25, 0.5], abs=2e-3)
+
+
+def phase_waves(first, second, peak=280e-9, range_=0):
+    waves = Waves(stop=22e-6)
+    waves.baseline(10.4e-6, 0, 0.300)
+    waves.baseline(10.8e-6, 1, 0.320)
+    full_scale = readout.FULL_SCALE[range_]
+    waves.event(12e-6, full_scale, 0.45, 0, 0.300, range_=range_, peak=peak)
+    waves.event(15e-6, full_scale, first, 1, 0.320, range_=range_, peak=peak)
+    waves.event(18e-6, full_scale, second, 0, 0.300, range_=range_, peak=peak)
+    return waves
+
+
+def test_phase_known_answer(tmp_path):
+    figures = readout.phase(phase_waves(0.5, 0.49).write(tmp_path))
+    assert figures["phase_change_pct"] == pytest.approx(2.0, abs=0.05)
+    # held 360 ns after the start
+    assert figures["hold_after_peak_0_ns"] == pytest.approx(80, abs=3)
+    assert figures["hold_after_peak_10_ns"] == pytest.approx(80, abs=3)
+    assert readout.phase(phase_waves(0.5, 0.5).write(tmp_path))["phase_change_pct"] < 0.05
+
+
+def test_phase_change_in_either_order(tmp_path):
+    assert readout.phase(phase_waves(0.5, 0.49).write(tmp_path))["phase_change_pct"] == pytest.approx(2.0, abs=0.05)
+    assert readout.phase(phase_waves(0.49, 0.5).write(tmp_path))["phase_change_pct"] == pytest.approx(2.04, abs=0.05)
+
+
+def test_phase_hold_before_the_peak(tmp_path):
+    figures = readout.phase(phase_waves(0.5, 0.5, peak=390e-9, range_=1).write(tmp_path))
+    assert figures["hold_after_peak_0_ns"] == pytest.approx(-30, abs=3)
+
+
+def test_phase_needs_two_held_events(tmp_path):
+    waves = phase_waves(0.5, 0.49)
+    waves.toggles = [toggle for toggle in waves.toggles if toggle[0] < 18e-6]
+    with pytest.raises(readout.ReadoutError):
+        readout.phase(waves.write(tmp_path))
+    waves = phase_waves(0.5, 0.49)
+    waves.events.pop()
+    with pytest.raises(readout.ReadoutError):
+        readout.phase(waves.write(tmp_path))
+    waves = phase_waves(0.5, 0.49)
+    waves.range_moves = (17e-6,)
+    with pytest.raises(readout.ReadoutError):
+        readout.phase(waves.write(tmp_path))
+
+
+def test_phase_command_fails_without_waves(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert readout.main(["phase"]) == 1
