@@ -1,8 +1,11 @@
 * sequencer rtl in icarus, bridged to the channel's logic levels
-.subckt sequencer clk rst_n hit range ta_v ta_i ra tb_v tb_i rb park quiet fast valid selected vdd vss
-ain [clk rst_n hit range] [dclk drst_n dhit drange] sequencer_in
-aseq [dclk drst_n dhit drange] [dta_v dta_i dra dtb_v dtb_i drb dpark dquiet dfast dvalid dselected] sequencer_rtl
-aout [dta_v dta_i dra dtb_v dtb_i drb dpark dquiet dfast dvalid dselected] [ta_v ta_i ra tb_v tb_i rb park quiet fast valid selected] sequencer_out
+.subckt sequencer clk rst_n hit range replica_done ta_v ta_i ra tb_v tb_i rb park quiet fast valid selected
++ replica_run vdd vss
+ain [clk rst_n hit range replica_done] [dclk drst_n dhit drange dreplica_done] sequencer_in
+aseq [dclk drst_n dhit drange dreplica_done] [dta_v dta_i dra dtb_v dtb_i drb dpark dquiet dfast dvalid dselected
++ dreplica_run] sequencer_rtl
+aout [dta_v dta_i dra dtb_v dtb_i drb dpark dquiet dfast dvalid dselected dreplica_run]
++ [ta_v ta_i ra tb_v tb_i rb park quiet fast valid selected replica_run] sequencer_out
 * one switching level: a time point between two levels reaches icarus as x, and a clock edge through
 * x counts twice while a hit sampled as x never leaves the synchroniser
 .model sequencer_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)

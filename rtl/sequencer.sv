@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int PEAK_COUNT_2PC  = 7,
-    parameter int PEAK_COUNT_20PC = 7,
+    parameter int REPLICA_OFFSET  = 12,
+    parameter int REPLICA_SHIFT   = 3,
+    parameter int PEAK_COUNT_MIN  = 4,
+    parameter int PEAK_COUNT_MAX  = 11,
     parameter int SETTLE_CYCLES   = 140,
     parameter int GAP_CYCLES      = 16,
     parameter int QUIET_DELAY     = 50,
@@ -12,6 +14,7 @@ module sequencer #(
     input  logic rst_n,
     input  logic hit,
     input  logic range,
+    input  logic replica_done,
     output logic ta_v,
     output logic ta_i,
     output logic ra,
@@ -22,7 +25,8 @@ module sequencer #(
     output logic quiet,
     output logic fast,
     output logic valid,
-    output logic selected
+    output logic selected,
+    output logic replica_run
 );
 
     typedef enum logic [2:0] {
@@ -53,12 +57,22 @@ module sequencer #(
     logic       disturbed;
     logic       range_meta, range_sync, range_last;
     logic [2:0] range_fill;
+    logic       replica_meta, replica_sync;
+    logic [2:0] replica_wait;
+    logic [7:0] replica_clocks;
+    logic       replica_measured;
 
     wire hit_rise = hit_sync & ~hit_last;
 
     // the comparison waits until range_last holds a sampled pin, so leaving reset is no change
     wire range_change = range_fill[2] & (range_sync ^ range_last);
-    wire [7:0] peak_count = range_sync ? 8'(PEAK_COUNT_20PC) : 8'(PEAK_COUNT_2PC);
+
+    // hold count from the replica's time, one clock for every eight replica clocks, because the
+    // shaper peak after the hit moves by one eighth of the replica time across the corners
+    wire [7:0] replica_excess = (replica_clocks > 8'(REPLICA_OFFSET)) ? replica_clocks - 8'(REPLICA_OFFSET) : 8'd0;
+    wire [7:0] replica_steps  = replica_excess >> REPLICA_SHIFT;
+    wire [7:0] peak_count = (replica_steps < 8'(PEAK_COUNT_MIN)) ? 8'(PEAK_COUNT_MIN) :
+                            (replica_steps > 8'(PEAK_COUNT_MAX)) ? 8'(PEAK_COUNT_MAX) : replica_steps;
 
     // a capacitor that starts tracking kicks the shaper output for about 10 ns, so settling and
     // baselines only restart on a hit seen on three clocks in a row
@@ -91,6 +105,38 @@ module sequencer #(
             range_sync <= range_meta;
             range_last <= range_sync;
             range_fill <= {range_fill[1:0], 1'b1};
+        end
+    end
+
+    // replica timing, measured again after every reset and range change. run stays low for eight
+    // clocks first, so the replica's capacitor is charged and done has left the synchroniser.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            replica_meta     <= 1'b0;
+            replica_sync     <= 1'b0;
+            replica_wait     <= 3'd0;
+            replica_clocks   <= 8'd0;
+            replica_measured <= 1'b0;
+            replica_run      <= 1'b0;
+        end else begin
+            replica_meta <= replica_done;
+            replica_sync <= replica_meta;
+            if (range_change) begin
+                replica_wait     <= 3'd0;
+                replica_clocks   <= 8'd0;
+                replica_measured <= 1'b0;
+                replica_run      <= 1'b0;
+            end else if (!replica_measured) begin
+                if (!replica_run) begin
+                    if (replica_wait == 3'd7) replica_run <= 1'b1;
+                    else replica_wait <= replica_wait + 3'd1;
+                end else if (replica_sync) begin
+                    replica_run      <= 1'b0;
+                    replica_measured <= 1'b1;
+                end else if (replica_clocks != 8'hff) begin
+                    replica_clocks <= replica_clocks + 8'd1;
+                end
+            end
         end
     end
 

@@ -21,5 +21,7 @@ cw_vri vri vss 40f
 .subckt channel in range iref thr clk rst_n out vbl hit valid selected vdd vss
 xcore in range iref thr out vbl hit ta_v ta_i ra tb_v tb_i rb park quiet fast
 + pre_loop pre_loop io io so so srv_loop srv_loop out trk_loop trk_loop vg vdd vss channel_core
-xsequencer clk rst_n hit range ta_v ta_i ra tb_v tb_i rb park quiet fast valid selected vdd vss sequencer
+xsequencer clk rst_n hit range replica_done ta_v ta_i ra tb_v tb_i rb park quiet fast valid selected
++ replica_run vdd vss sequencer
+xreplica replica_run replica_done vdd vss replica
 .ends

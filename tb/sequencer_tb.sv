@@ -8,9 +8,16 @@ module sequencer_tb;
     logic rst_n;
     logic hit = 1'bx;
     logic range = 1'b0;
-    logic ta_v, ta_i, ra, tb_v, tb_i, rb, park, quiet, fast, valid, selected;
+    logic replica_done = 1'b0;
+    logic ta_v, ta_i, ra, tb_v, tb_i, rb, park, quiet, fast, valid, selected, replica_run;
 
     int failures = 0;
+
+    // replica cases: delay in ns, silent, stuck high, expected hold count
+    real replica_delays[8] = '{1127.0, 1400.0, 1692.0, 1711.0, 2300.0, 500.0, 0.0, 0.0};
+    bit  replica_silent[8] = '{0, 0, 0, 0, 0, 0, 0, 1};
+    bit  replica_high[8]   = '{0, 0, 0, 0, 0, 0, 1, 0};
+    int  replica_counts[8] = '{5, 7, 9, 9, 11, 4, 4, 11};
     int reset_unknowns = 0;
     int cycle = 0;
 
@@ -24,9 +31,30 @@ module sequencer_tb;
         STUCK_CYCLES  = dut.STUCK_CYCLES;
     end
 
+    // replica: done rises replica_delay after run, unless it never comes or sticks high
+    real replica_delay = 1400.0;
+    bit replica_never = 1'b0;
+    bit replica_stuck = 1'b0;
+    realtime replica_rise = 0;
+    always @(posedge replica_run) replica_rise = $realtime;
+    initial forever begin
+        #1;
+        replica_done = replica_stuck ||
+                       (replica_run && !replica_never && $realtime - replica_rise >= replica_delay);
+    end
+
+    // hold count that a number of replica clocks must give
+    function automatic int expected_peak(input int clocks);
+        int steps;
+        steps = clocks > dut.REPLICA_OFFSET ? (clocks - dut.REPLICA_OFFSET) >> dut.REPLICA_SHIFT : 0;
+        if (steps < dut.PEAK_COUNT_MIN) steps = dut.PEAK_COUNT_MIN;
+        if (steps > dut.PEAK_COUNT_MAX) steps = dut.PEAK_COUNT_MAX;
+        return steps;
+    endfunction
+
     // clocks from a hit raised just after an edge to the input-side switch opening
     function automatic int hold_latency_now();
-        return (range ? dut.PEAK_COUNT_20PC : dut.PEAK_COUNT_2PC) + 5;
+        return expected_peak(dut.replica_clocks) + 5;
     endfunction
 
     always #(PERIOD / 2) clk = ~clk;
@@ -88,9 +116,9 @@ module sequencer_tb;
     end
 
     task automatic check_known(input string when);
-        logic [10:0] outputs;
-        outputs = {ta_v, ta_i, ra, tb_v, tb_i, rb, park, quiet, fast, valid, selected};
-        for (int i = 0; i < 11; i++)
+        logic [11:0] outputs;
+        outputs = {ta_v, ta_i, ra, tb_v, tb_i, rb, park, quiet, fast, valid, selected, replica_run};
+        for (int i = 0; i < 12; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 reset_unknowns++;
                 $display("UNKNOWN output bit %0d %s", i, when);
@@ -363,6 +391,46 @@ module sequencer_tb;
             end
             change_range("with a stuck hit");
         join
+
+        // replica times of the corners and beyond, each measured within the settle and giving its
+        // count; a replica that never answers or answers at once gives the longest or shortest count
+        for (int number = 0; number < 8; number++) begin
+            replica_delay = replica_delays[number];
+            replica_never = replica_silent[number];
+            replica_stuck = replica_high[number];
+            first_settle(clocks);
+            if (replica_run && !replica_never)
+                fail($sformatf("replica of %0.0f ns still running at the end of the settle", replica_delay));
+            if (!replica_never && !replica_stuck &&
+                (dut.replica_clocks < $ceil(replica_delay / PERIOD) || dut.replica_clocks > $ceil(replica_delay / PERIOD) + 2))
+                fail($sformatf("replica of %0.0f ns counted %0d clocks", replica_delay, dut.replica_clocks));
+            if (expected_peak(dut.replica_clocks) != replica_counts[number])
+                fail($sformatf("replica of %0.0f ns gives a count of %0d, expected %0d", replica_delay,
+                               expected_peak(dut.replica_clocks), replica_counts[number]));
+            clocks = 0;
+            wait_reads(2, 200);
+            event_at_idle(1'b0, 30);
+            expect_quiet_after_fall(30);
+        end
+        replica_delay = 1400.0;
+        replica_never = 1'b0;
+        replica_stuck = 1'b0;
+
+        // a range change during the replica's measurement starts it again from a charged capacitor
+        reset_pulse();
+        wait_cycles(40);
+        #1 range = ~range;
+        wait_cycles(4);
+        #1 if (replica_run) fail("replica still running after a range change");
+        clocks = 0;
+        while (!replica_run && clocks < 20) begin
+            @(posedge clk);
+            #1 clocks++;
+        end
+        if (clocks < 6) fail($sformatf("replica restarted after %0d clocks of precharge", clocks));
+        while (fast) @(posedge clk);
+        if (dut.replica_clocks < $ceil(replica_delay / PERIOD) || dut.replica_clocks > $ceil(replica_delay / PERIOD) + 2)
+            fail($sformatf("replica counted %0d clocks after a restart", dut.replica_clocks));
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
