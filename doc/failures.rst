@@ -314,6 +314,45 @@ Whole channel at the corners
   default solver.
 
 
+Hold instant and range changes
+------------------------------
+
+Figures in this section are from `signoff sim` on decks of the phase bench's kind, a full-scale
+2 pC range event held at phases 0 and 10 ns after a rising clock edge, with the extracted
+preamplifier and integrator and every other block schematic.
+
+- Every whole-channel deck started its events 15 ns after a clock edge, so no figure saw the
+  phase. With the count of 9 the hold came 72 and 82 ns after the shaper peak at fast_cold, and
+  the two held levels differed by 1.9% (2.1% in the 20 pC range), against 0.75% at typical and
+  0.35% at slow_hot, where the holds came 4 ns before and 6 ns after the peak. The benches now
+  spread their events over the four phases and the phase bench holds one event at two of them.
+- No single count meets the phase row at both extreme corners. With a count of 7 the phase
+  bench gave 1.09% at fast_cold (holds 34 and 44 ns after the peak) and 1.25% at slow_hot
+  (34 and 42 ns before it). Counted from the hit, the peak moves by about 73 ns from fast_cold to
+  slow_hot, and the tracking capacitor lags the shaper by up to about 25 ns at slow_hot, which
+  moves the best hold later still. The count is now set in every settle from a replica of the
+  shaper's rppd and mim (spice/replica.spice), whose time runs from 1127 ns at fast_cold to
+  1711 ns at slow_hot on a deck of its own. Over the corners the peak after the hit moves by one
+  clock for every eight clocks of that time, and the sequencer divides by eight. The count is
+  5 at fast_cold, 7 at typical and 9 at the slow corners, and the phase bench gives 0.30, 0.16,
+  0.18 and 0.25% at fast_cold, typical, slow_cold and slow_hot, with the holds 4 ns before to
+  12 ns after the peak.
+- The first phase deck held two events, and the first of them read low for a reason other than
+  its phase. In a deck of four events at slow_hot, two at each phase, an event whose other
+  capacitor read the baseline was held 4.0 mV (0.9%) lower than the same event while the other
+  capacitor read a full-scale level, and the two events of the other phase matched within
+  0.1 mV. The phase bench therefore starts with a third full-scale event, so that both measured
+  events follow a full-scale read at the same spacing.
+- A peak search that ran past the hold found the ringing of the hold's switch edges instead of
+  the peak. At slow_hot the vtrk-side switch opening rang the shaper output up to 2 mV above the
+  pulse's own top for about 5 ns, and the peaking time read 342 instead of 336 ns. The search
+  now ends 1 ns before the released capacitor starts tracking and leaves out 10 ns after each of
+  the three switch edges before that.
+- With the range pin moved while running, the first cut of the sequencer's restart broke the
+  read switches on the clock that found the change and closed park one clock later. In the read
+  gap of a swap the buffer was then open for two clocks, which the logic bench flagged. Park now
+  closes at once when no capacitor is read.
+
 CI time
 -------
 

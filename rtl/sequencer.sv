@@ -67,8 +67,8 @@ module sequencer #(
     // the comparison waits until range_last holds a sampled pin, so leaving reset is no change
     wire range_change = range_fill[2] & (range_sync ^ range_last);
 
-    // hold count from the replica's time, one clock for every eight replica clocks, because the
-    // shaper peak after the hit moves by one eighth of the replica time across the corners
+    // hold count from the replica's time. Over the corners the shaper peak, taken from the hit,
+    // moves by one clock for every eight clocks of the replica.
     wire [7:0] replica_excess = (replica_clocks > 8'(REPLICA_OFFSET)) ? replica_clocks - 8'(REPLICA_OFFSET) : 8'd0;
     wire [7:0] replica_steps  = replica_excess >> REPLICA_SHIFT;
     wire [7:0] peak_count = (replica_steps < 8'(PEAK_COUNT_MIN)) ? 8'(PEAK_COUNT_MIN) :
