@@ -1,8 +1,8 @@
 * start-up of the whole-channel benches
 * settle_clocks must equal the sequencer's SETTLE_CYCLES. The two empty holds take 48 clocks after
 * it, and 0.5 us is kept in hand for a hit that restarts the count after a range change.
-* t_ready and every event time below it lie 15 ns after a rising clock edge, so a deck sets an
-* event's phase by adding 5, 10 or 15 ns for phases of 0, 5 and 10 ns.
+* t_ready, and t_ready2 of the two-range decks, lie 15 ns after a rising clock edge, so a deck
+* sets an event's phase by adding 5, 10 or 15 ns for phases of 0, 5 and 10 ns.
 .param settle_clocks=140
 * after a 1 us supply ramp the preamplifier's input comes up 0.7 to 1.4 us later and the shaper output
 * crosses the threshold for about 1.4 us on the way, which would restart the count, so a deck with a

@@ -12,14 +12,14 @@ module sequencer_tb;
     logic ta_v, ta_i, ra, tb_v, tb_i, rb, park, quiet, fast, valid, selected, replica_run;
 
     int failures = 0;
+    int reset_unknowns = 0;
+    int cycle = 0;
 
     // replica cases: delay in ns, silent, stuck high, expected hold count
     real replica_delays[8] = '{1127.0, 1400.0, 1692.0, 1711.0, 2300.0, 500.0, 0.0, 0.0};
     bit  replica_silent[8] = '{0, 0, 0, 0, 0, 0, 0, 1};
     bit  replica_high[8]   = '{0, 0, 0, 0, 0, 0, 1, 0};
     int  replica_counts[8] = '{5, 7, 9, 9, 11, 4, 4, 11};
-    int reset_unknowns = 0;
-    int cycle = 0;
 
     sequencer dut (.*);
 
