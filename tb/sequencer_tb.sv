@@ -438,7 +438,7 @@ module sequencer_tb;
     end
 
     initial begin
-        #20ms;
+        #2ms;
         $display("FAIL: bench timed out");
         $display("failures = %0d", failures + 1);
         $display("reset_unknowns = %0d", reset_unknowns);
