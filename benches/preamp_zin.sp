@@ -17,8 +17,9 @@ cdetector det 0 10p
 rdetector det in 20
 idetector det 0 dc 0 ac 1
 
-* integrator virtual ground, held at the divider's 0.425 of vdd with its closed-loop input resistance
-vground ground_ref vss {0.425*vdd}
+* integrator virtual ground, held at vri (0.575 of vdd from the bias divider) with its closed-loop
+* input resistance
+vground ground_ref vss {0.575*vdd}
 rground vg ground_ref 100
 cw_vg vg vss 30f
 

@@ -242,33 +242,37 @@ rect metal1 3.32 -0.3 [expr {$right_end - 0.32}] 0.3
 # common gate and regulator, next to the input pin
 fet cg nmos 5 0.13 16 15.0 $yn
 set y [strap cg 1.0 [odds 16]]
-riser [stripe cg 15] $y $track_cgd
+# the whole signal current climbs to the mirror line here, so it takes four risers
+foreach index {9 11 13 15} {riser [stripe cg $index] $y $track_cgd}
 set y [strap cg -1.0 [evens 16]]
 riser [stripe cg 0] $y $track_in
 lassign [gatelift cg top 7] x y
 m4v $x $y $track_loop_in
 via3 $x $track_loop_in
 
-fet reg nmos 4 1 12 40.0 $yn
-set y [strap reg 1.0 [odds 12]]
-riser [stripe reg 11] $y $track_loop_out
-set y [strap reg -1.0 [evens 12]]
+fet reg nmos 4 1 24 40.0 $yn
+set y [strap reg 1.0 [odds 24]]
+riser [stripe reg 23] $y $track_loop_out
+set y [strap reg -1.0 [evens 24]]
 riser [stripe reg 0] 0 $y
 tap [stripe reg 0] 0
-riser [stripe reg 12] 0 $y
-tap [stripe reg 12] 0
-lift [pad reg 5] [padbottom reg]
-m4v [pad reg 5] [padbottom reg] $track_in
-via3 [pad reg 5] $track_in
+riser [stripe reg 24] 0 $y
+tap [stripe reg 24] 0
+lift [pad reg 11] [padbottom reg]
+m4v [pad reg 11] [padbottom reg] $track_in
+via3 [pad reg 11] $track_in
 
-fet load pmos 4 2 38 55.0 $yp
-set y [strap load -1.0 [odds 38]]
-riser [stripe load 37] $track_loop_out $y
-set y [strap load 1.0 [evens 38]]
-foreach index {0 18 38} {riser [stripe load $index] $y $rail}
-lift [pad load 20] [padbottom load]
-m4v [pad load 20] $track_pgate [padbottom load]
-via3 [pad load 20] $track_pgate
+# regulator load in two rows of 38 fingers, the upper one above the load's reference
+foreach {name y} [list load $yp load2 47.0] {
+    fet $name pmos 4 2 38 55.0 $y
+    set ydrain [strap $name -1.0 [odds 38]]
+    riser [stripe $name 37] $track_loop_out $ydrain
+    set ysource [strap $name 1.0 [evens 38]]
+    foreach index {0 18 38} {riser [stripe $name $index] $ysource $rail}
+    lift [pad $name 20] [padbottom $name]
+    m4v [pad $name 20] $track_pgate [padbottom $name]
+    via3 [pad $name 20] $track_pgate
+}
 
 fet pl pmos 4 2 2 20.0 40.0
 set y [strap pl 1.0 {0 2}]
@@ -483,7 +487,7 @@ foreach {x track} [list 84.0 $track_pbias 86.5 $track_pgate] {
     via2 $x $top
     riser $x $top $track
 }
-set top [pair rz1 rz2 92.0 94.5 1 65]
+set top [pair rz1 rz2 92.0 94.5 1 23]
 foreach {x track} [list 92.0 $track_loop_out 94.5 $track_zero] {
     via2 $x $top
     riser $x $top $track
@@ -510,6 +514,61 @@ capacitor cpf 40.0 -45.0 21 3 77.0 $track_pgate 1.0 $rail
 capacitor cz 40.0 -108.0 18 2 79.0 $track_zero 4.0 0
 tap 4.0 0
 
+# supply decoupling left of the input devices: 24 rows of gate in one well, ties every fourth row,
+# the gates gathered on a wide spine into the damping resistor below
+set dc_x -52.0
+set dc_rows {}
+foreach tie {-122.0 -92.0 -62.0 -32.0 -2.0 28.0} {
+    for {set row 0} {$row < 4} {incr row} {lappend dc_rows [expr {$tie + 4.5 + 7.0 * $row}]}
+}
+set dc_left [expr {$dc_x - 19 * 2.38 - 2.3}]
+set dc_right [expr {$dc_x + 19 * 2.38 + 2.3}]
+set dc_spine [expr {$dc_left - 1.5}]
+rect nwell [expr {$dc_left - 0.2}] -123.0 [expr {$dc_right + 0.2}] 62.0
+set dc_risers {}
+foreach index {0 10 19 28 38} {lappend dc_risers [expr {$dc_x + ($index - 19) * 2.38}]}
+set index 0
+foreach y $dc_rows {
+    set name dc$index
+    fet $name pmos 5 2 38 $dc_x $y
+    set ystrap [strap $name 0.0 [concat [evens 38] [odds 38]]]
+    foreach x $dc_risers {via3 $x $ystrap}
+    set ygate [gatevia [pad $name 0] [padbottom $name]]
+    m3h $ygate $dc_spine [pad $name 0]
+    incr index
+}
+rect metal3 [expr {$dc_spine - 1.5}] -126.4 [expr {$dc_spine + 1.5}] [expr {[lindex $dc_rows end] - 2.5}]
+foreach tie {-122.0 -92.0 -62.0 -32.0 -2.0 28.0 60.5} {
+    rect nsd [expr {$dc_left + 0.3}] [expr {$tie - 0.39}] [expr {$dc_right - 0.3}] [expr {$tie + 0.39}]
+    rect nsc [expr {$dc_left + 0.37}] [expr {$tie - 0.32}] [expr {$dc_right - 0.37}] [expr {$tie + 0.32}]
+    rect metal1 [expr {$dc_left + 0.32}] [expr {$tie - 0.37}] [expr {$dc_right - 0.32}] [expr {$tie + 0.37}]
+    if {$tie == 60.5} {
+        foreach x $dc_risers {
+            square metal2 $x $rail 0.4
+            square via1 $x $rail 0.2
+            square via2 $x $rail 0.2
+        }
+    } else {
+        foreach x $dc_risers {tap $x $tie}
+    }
+}
+foreach x $dc_risers {riser $x -122.0 $rail}
+rect metal3 [expr {$dc_left - 3.5}] 59.7 0.5 61.3
+
+# damping resistor: its heads carry metal2 across their width, so each gets a metal3 bar with a via row
+set dc_resistor -60.0
+lassign [resistor rdamp $dc_resistor -125.0 20 1.3] rtop rbottom
+foreach {y x1 x2} [list $rtop [expr {$dc_spine - 1.5}] [expr {$dc_resistor + 9.5}] \
+        $rbottom [expr {$dc_resistor - 9.5}] 4.15] {
+    rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect metal2 [expr {$dc_resistor - 9.5}] [expr {$y - 0.2}] [expr {$dc_resistor + 9.5}] [expr {$y + 0.2}]
+    for {set x [expr {$dc_resistor - 9.0}]} {$x <= $dc_resistor + 9.0} {set x [expr {$x + 1.0}]} {
+        square via2 $x $y 0.2
+    }
+}
+via3 4.0 $rbottom
+m4v 4.0 $rbottom 0
+
 # routing tracks
 m3h $track_ibn [expr {$sink_left + 1.5 * $sink_pitch - 3.57}] 752.0
 m3h $track_gsink [expr {$sink_left + 2.5 * $sink_pitch - 3.57}] $x_gsink
@@ -523,7 +582,10 @@ m3h $track_rangeb $x_switch [pad gsn 0]
 m3h $track_rangep [expr {$x_logic + 5.5}] [pad gsp 0]
 m3h $track_range $x_logic 752.0
 m3h $track_zero 79.0 94.5
-m3h $track_cgd [stripe cg 15] [expr {$mirror_left + 12.0 * $mirror_pitch}]
+# The diode units' common line is 5.4 um of metal3 (16 mohm/um), because the extraction keeps no
+# resistance. At full scale in the 20 pC range (515 uA over ten units) it drops 3.3 mV from the
+# common gate's risers to the far unit, where 0.3 um dropped about 60 mV.
+rect metal3 [expr {[stripe cg 9] - 0.2}] [expr {$track_cgd - 3.0}] [expr {$mirror_left + 12.0 * $mirror_pitch + 0.15}] [expr {$track_cgd + 2.4}]
 
 # ports, in the schematic's order
 proc pins {} {

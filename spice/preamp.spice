@@ -31,16 +31,16 @@ xrsi10 ssi10 vss vss rppd w=0.5u l=52u $ 27 kohm, as much degeneration as 50 mv 
 * regulator load bias
 xmnl pbias ibn snl vss sg13_lv_nmos w=40u l=2u ng=8 ad=12p as=12p pd=80.6u ps=80.6u $ two sink units
 xrnl snl vss vss rppd w=1u l=52u $ two unit resistors
-xmpl pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ nineteenth of the load
+xmpl pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ thirty-eighth of the load
 
-* the 1:19 load mirror gains the reference noise, so its gate is filtered
+* the 1:38 load mirror gains the reference noise, so its gate is filtered
 xrpf pbias pgate vss rppd w=0.5u l=200u $ 100 kohm, pole near 250 khz
 xcpf pgate vdd cap_cmim w=63u l=63u $ 6 pf, pole near 250 khz
 
 * regulator
-xmreg loop_out in vss vss sg13_lv_nmos w=48u l=1u ng=12 ad=14.4p as=14.4p pd=96.6u ps=96.6u $ sets the input level near 0.3 v
-xmload loop_out pgate vdd vdd sg13_lv_pmos w=152u l=2u ng=38 ad=45.6p as=45.6p pd=304.6u ps=304.6u $ about 50 uA for regulator gm
-xrz loop_out zero vss rppd w=1u l=130u $ lead zero
+xmreg loop_out in vss vss sg13_lv_nmos w=96u l=1u ng=24 ad=28.8p as=28.8p pd=192.6u ps=192.6u $ sets the input level near 0.3 v, scaled with the load current so the level holds
+xmload loop_out pgate vdd vdd sg13_lv_pmos w=304u l=2u ng=76 ad=91.2p as=91.2p pd=608.6u ps=608.6u $ about 100 ua, twice the gm for a third of the resistance below
+xrz loop_out zero vss rppd w=1u l=46u $ lead zero, low so the regulator's output pole sits above the crossing at signal current
 xcz zero vss cap_cmim w=36u l=36u $ lead zero
 
 * common gate
@@ -114,4 +114,7 @@ xrso10 sso10 vss vss rppd w=0.5u l=52u $ matches the input sink
 xmgsn ibn rangeb gsink vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ wide for low switch noise
 xmgsp ibn rangep gsink vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ wide for low switch noise
 xmgsd gsink rangep vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ parks unused units off
+
+* supply decoupling, drawn beside the input devices
+xdecoupling vdd vss decoupling
 .ends

@@ -12,6 +12,7 @@ preamp sink margins and levels at the corner of the model lines below
 
 .include ../spice/bias.spice
 .include ../spice/preamp.spice
+.include ../spice/decoupling.spice
 .include ../spice/integrator.spice
 
 * supply through the bonds
