@@ -6,7 +6,8 @@ import sys
 import readout
 
 LOOPS = ("preamp", "integrator", "shaper", "buffer", "servo", "track")
-PREAMP_POINTS = ("half_2pc", "full_2pc", "rest_20pc", "half_20pc", "full_20pc")
+PREAMP_POINTS = ("eighth_2pc", "quarter_2pc", "half_2pc", "full_2pc",
+                 "rest_20pc", "eighth_20pc", "quarter_20pc", "half_20pc", "full_20pc")
 
 
 class MarginError(readout.ReadoutError):

@@ -35,11 +35,13 @@ foreach loop preamp integrator shaper buffer servo track
   alter ip_$loop acmag = 0
 end
 
-* preamplifier at half and full peak current, 50 ua and 500 ua at full scale
-set points = ( half_2pc full_2pc rest_20pc half_20pc full_20pc )
-set signals = ( 25u 50u 0 250u 500u )
-set ranges = ( 0 0 1 1 1 )
-foreach index 1 2 3 4 5
+* preamplifier at an eighth, a quarter, half and all of the peak current, 50 ua and 500 ua at full
+* scale. The margin is least between an eighth and a quarter, where the input pole has come up to the
+* regulator's own pole.
+set points = ( eighth_2pc quarter_2pc half_2pc full_2pc rest_20pc eighth_20pc quarter_20pc half_20pc full_20pc )
+set signals = ( 6.25u 12.5u 25u 50u 0 62.5u 125u 250u 500u )
+set ranges = ( 0 0 0 0 1 1 1 1 1 )
+foreach index 1 2 3 4 5 6 7 8 9
   alterparam range_select = $ranges[$index]
   alterparam signal = $signals[$index]
   reset
