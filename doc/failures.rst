@@ -29,6 +29,14 @@ Preamplifier and integrator
   slow_cold. A smaller degeneration resistor on a wider unit gives 0.118 V.
 - The input sat at 0.237 V at fast_cold with too little regulator gate drive. The regulator NMOS
   was resized, giving 0.261 to 0.340 V over the corners.
+- The mirror's diode units shared one metal3 line of 0.3 um and about 655 um, which the
+  capacitance-only extraction hides. At full scale in the 20 pC range (515 uA over ten units) it
+  dropped about 60 mV from the common gate to the far unit, computed at 88 mohm a square. The line
+  is now 5.4 um wide, which drops 3.3 mV there (2.8 mV at the output unit, 0.5 mV in the 2 pC
+  range), and the common gate's drain climbs to it on four risers instead of one.
+- The preamplifier's own input impedance bench held the virtual ground at 0.425 of vdd, where the
+  channel holds it at vri, 0.575 of vdd. It now uses vri's level. The row moved by less than
+  0.1 ohm (251.5 ohm at slow_hot on the drawn preamplifier).
 
 Shaper and servo
 ----------------
@@ -205,9 +213,69 @@ the bonds, mostly at fast_cold.
    neither reaches 45 degrees in the 20 pC range. A variant that kept the lead network still rang
    at 119 mV peak to peak for about 30 ns.
 
-The regulator's gain has to fall by at least two with the signal current, in a way that holds
-over the corners, for example through a current comparator on a mirror copy that adds
-conductance at the regulator output above a threshold. That is not built.
+The later attempts below were made on the extracted preamplifier of commit fcbc3ba, with hand
+decks built from the stability bench's deck (ngspice on a copy of its run folder, every other block
+schematic), which took the loop at rest and at 12.5, 25, 50, 75 and 100% of the peak current in
+both ranges, with an ideal resistor and capacitor between the chip's vdd and vss. Device sizes were
+changed in the extracted netlist itself.
+
+4. Supply decoupling alone. Without it the points at fast_cold were 47.5, 41.7, 37.8, 32.5, 28.9
+   and 25.9 degrees in the 2 pC range and 47.6, 15.4, -4.8, -35.9, -231.4 and -239.4 in the 20 pC
+   range. With 200 pF and 10 ohm the worst was 45.0 degrees at 12.5% of the 20 pC range (62.5 uA),
+   43.6 at typical and 43.8 at slow_hot, so the decoupling alone misses the row at the
+   intermediate currents that the stability bench did not take. The damping resistor moved the
+   worst point by little (5 ohm 45.7, 20 ohm 43.6, 30 ohm 42.2 degrees at 200 pF, 400 pF and 10
+   ohm 44.7). With both bonds shorted the worst point was 39.8 degrees, so the loop itself has too
+   little margin once its input pole, which moves from about 6 MHz at rest to over 100 MHz at full
+   current, comes up to the regulator's output pole near 35 MHz.
+5. A stronger regulator. Doubling the load current with the lead-zero resistor halved gave 54.0
+   degrees at fast_cold and 52.1 at slow_hot, with 251 ohm at slow_hot, but at slow_cold the 75%
+   and 100% points of the 20 pC range read -206 and -207 degrees. The doubled current lifted the
+   input by 30 mV, so the common-gate drain sat only 0.117 V above the input and the load 0.08 V
+   below vdd at full current, the loop's low-frequency gain fell from 27 to 1.75, and it crossed
+   again near 1 GHz. The regulator device was then scaled with the load so that the input level
+   holds. With it the resistor trades margin for input impedance: a half gave 48.4 degrees and 221
+   ohm at slow_hot, 0.4 gave 50.9 and 237 ohm, 0.35 gave 52.6 and 246 ohm. Doubling the lead-zero
+   capacitor added no margin and raised the impedance to 258 ohm. The ENC at slow_hot stayed at
+   2.41 fC with the 0.35 sizing (noise bench, same netlist).
+
+The preamplifier now has a regulator of twice the current (a 1:38 load mirror of 304 um and a
+96 um regulator device), a lead-zero resistor of 46 um instead of 130 um, and its own supply
+decoupling of 110 pF of PMOS gate behind 20 ohm of rppd, drawn beside the input devices
+(spice/decoupling.spice). The decoupling is one extracted device of 912 fingers and one resistor,
+so the preamplifier extracts to 58 MOS, 38 rppd and 13 MIM devices. It takes about 99 by 190 um
+(18,700 um2), and the preamplifier's bounding box grew from 144,533 to 164,233 um2. The PMOS gate
+leaks under 4 uA at ff and 85 C, where an NMOS gate of the same area leaks about nine times more.
+The damping resistor is about half of the 43 ohm that 200 nH of bonds and 110 pF give, so the supply
+loop rings with a Q near 2. A lower resistance kept a degree or two more margin but rang longer
+(below).
+
+On the drawn preamplifier (`signoff sim` of the stability bench, extracted preamplifier and
+integrator) the worst point is 12.5% of the 20 pC range's peak current at every corner:
+
+================================  ===========  ===========  ===========  ===========
+point (degrees)                   typical      slow_cold    slow_hot     fast_cold
+================================  ===========  ===========  ===========  ===========
+rest, 2 pC / 20 pC range          63.7 / 62.9  61.1 / 59.9  63.6 / 62.7  64.4 / 63.7
+full current, 2 pC range          54.0         54.8         54.7         55.4
+12.5% of the peak, 20 pC range    51.3         50.9         50.7         53.8
+full current, 20 pC range         65.5         79.9         62.5         72.9
+================================  ===========  ===========  ===========  ===========
+
+The regulator's gain still does not fall with the signal current, so the intermediate currents
+stay about 10 degrees below the rest points.
+
+A 20 pC event in the 20 pC range with 20 ps steps was first taken on the channel core without its
+sequencer, from the static benches' set-up. It showed a burst of 17 mV at the input 52 to 60 ns after
+the event. That is where the shaper output crosses the threshold: the static benches hold hit low
+with a source, and the comparator's output stage then drew 0.67 mA through it, which moved the chip
+against the detector's ground. The ringing bench therefore takes the preamplifier with the bias,
+integrator and shaper only. On that deck with the extracted preamplifier of commit fcbc3ba at
+fast_cold, the input showed 19 extremes from 30 to 130 ns after the event without decoupling
+(110 mV peak to peak) and 2 with 200 pF and 10 ohm. With the stronger regulator and 150 pF, 5, 10,
+20 and 40 ohm gave 5, 4, 0 and 0 extremes. On the drawn preamplifier the bench counts 2 extremes at
+fast_cold, a single overshoot of 0.3 mV about 40 ns after the event, and none at the other
+corners.
 
 Peaking time at the corners
 ---------------------------
