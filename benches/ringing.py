@@ -5,8 +5,8 @@ import readout
 
 EVENT_SHARE = 0.01           # share of the peak detector current that marks the event's start
 WINDOW = (30e-9, 130e-9)     # s after the event's start
-# A swing must reverse by this much to count. The integration's own wiggle at 20 ps steps is tens of
-# microvolts, and a ring that matters moves the 20 pC range's input by millivolts.
+# A swing must reverse by this much to count. At 20 ps steps the integration's own wiggle stays under a
+# microvolt, while the loop without decoupling rang the input by over 100 mV.
 HYSTERESIS = 0.2e-3          # V
 
 COLUMNS = ("time", "idet", "input")
