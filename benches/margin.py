@@ -7,6 +7,7 @@ import readout
 
 LOOPS = ("preamp", "integrator", "shaper", "buffer", "servo", "track")
 PREAMP_POINTS = ("half_2pc", "full_2pc", "rest_20pc", "half_20pc", "full_20pc")
+BUFFER_READS = ("mid", "top")
 
 
 class MarginError(readout.ReadoutError):
@@ -78,8 +79,14 @@ def margin_at(folder, name):
 
 
 def margins(folder):
-    """Each loop at rest, and the preamplifier's worst over its signal currents in both ranges."""
+    """Each loop at rest, the preamplifier's worst over its signal currents in both ranges, and the
+    buffer's worst of parked and reading."""
     figures = {f"pm_{loop}_deg": margin_at(folder, loop) for loop in LOOPS}
+    figures["pm_buffer_parked_deg"] = figures["pm_buffer_deg"]
+    for level in BUFFER_READS:
+        figures[f"pm_buffer_read_{level}_deg"] = margin_at(folder, f"buffer_read_{level}")
+    figures["pm_buffer_deg"] = min([figures["pm_buffer_parked_deg"]]
+                                   + [figures[f"pm_buffer_read_{level}_deg"] for level in BUFFER_READS])
     figures["pm_preamp_rest_2pc_deg"] = figures["pm_preamp_deg"]
     for point in PREAMP_POINTS:
         figures[f"pm_preamp_{point}_deg"] = margin_at(folder, f"preamp_{point}")

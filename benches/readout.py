@@ -6,7 +6,7 @@ NOMINAL_GAIN = 0.25e12          # V/C at the held output
 EVENT_THRESHOLD = 0.5e-6        # A of detector current that marks an event
 EVENT_WINDOW = 1.0e-6           # s of detector current integrated for each event
 READ_WINDOW = 1.0e-6            # s from an event to the read that holds it
-READ_DELAY = 300e-9             # s from a valid toggle to the sampled output
+SETTLED_AFTER = 300e-9          # s from a valid toggle to the settled output
 PEAK_WINDOW = 1.0e-6            # s after an event searched for the shaper peak
 PEAK_CENTRE = 280e-9            # s, middle of the peaking-time limits
 PEAK_SHARE = 0.25               # least share of full scale whose pulse gives a peaking time
@@ -136,24 +136,40 @@ def events(data):
 
 
 def reads(data):
+    """The output at every valid toggle, as a user of the pins reads it, and the level it settles to.
+
+    selected changes on the same clock as valid, so the capacitor is taken where the settled level is.
+    """
     time = data["time"]
     level = logic_level(data)
     toggles = crossings(time, data["valid"], level)
     resets = crossings(time, data["rst_n"], level, rising=False)
     found = []
     for number, toggle in enumerate(toggles):
-        sample = toggle + READ_DELAY
+        later = toggle + SETTLED_AFTER
         if number + 1 < len(toggles):
-            sample = min(sample, 0.5 * (toggle + toggles[number + 1]))
+            later = min(later, 0.5 * (toggle + toggles[number + 1]))
         later_resets = [reset for reset in resets if reset > toggle]
         if later_resets:
-            sample = min(sample, 0.5 * (toggle + later_resets[0]))
+            later = min(later, 0.5 * (toggle + later_resets[0]))
         found.append({
             "time": toggle,
-            "capacitor": 1 if interpolate(time, data["selected"], sample) > level else 0,
-            "level": interpolate(time, data["out"], sample),
+            "capacitor": 1 if interpolate(time, data["selected"], later) > level else 0,
+            "level": interpolate(time, data["out"], toggle),
+            "settled": interpolate(time, data["out"], later),
         })
     return found
+
+
+def read_settling_mv(data):
+    """Largest distance of the output at a valid toggle from the level that it settles to."""
+    found = reads(data)
+    if not found:
+        raise ReadoutError("valid never toggles")
+    distances = [abs(read["level"] - read["settled"]) for read in found]
+    if not all(math.isfinite(distance) for distance in distances):
+        raise ReadoutError("the output is not a number at a read")
+    return 1e3 * max(distances)
 
 
 def amplitudes(data):
@@ -334,7 +350,7 @@ def channel(data):
         else:
             gain = result["amplitude"] / result["charge"]
             errors.append(100 * abs(gain - NOMINAL_GAIN) / NOMINAL_GAIN)
-    return {"held_error_pct": max(errors), "open_loop_mv": open_loop_mv(data)}
+    return {"held_error_pct": max(errors), "open_loop_mv": open_loop_mv(data), "read_settling_mv": read_settling_mv(data)}
 
 
 def droop(data):

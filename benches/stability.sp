@@ -1,4 +1,4 @@
-stability: loop gain at each break with the detector attached and the buffer parked
+stability: loop gain at each break with the detector attached, the buffer parked and reading
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/static.inc
@@ -13,6 +13,17 @@ isignal det_current 0 dc {signal}
 rreturn vg vreturn {signal > 0 ? 10k : 1t}
 vreturn vreturn 0 {vri_fraction*vdd - signal*(1-0.9*range_select)*10k}
 .param vri_fraction=0.575
+
+* held charge of capacitor b
+* The bench has no held charge, so 10 Mohm in series with a source across capacitor b sets its plates
+* for the reading case. Their corner, 8 kHz with 2 pF, is far below the buffer's crossing. A gigaohm
+* would not do, because the plates' switch gates leak up to 0.5 nA at fast_cold.
+rheld xcore.xhold.bv held_plate 10meg
+vheld xcore.xhold.bi held_plate 0
+.csparam supply={vdd}
+.csparam held_top=0.55
+* output at mid supply, where both devices of the output-side read switch are weakest
+.csparam held_mid={0.235*vdd}
 
 * the default solver lost the operating point at two signal points of the locked and crossed corners,
 * where KLU kept every one
@@ -34,6 +45,28 @@ foreach loop preamp integrator shaper buffer servo track
   wrdata loop_current_$loop i(vp_$loop)
   alter ip_$loop acmag = 0
 end
+
+* buffer reading capacitor b at mid supply and at the top of the held range, then parked again
+set levels = ( mid top )
+set held = ( $&held_mid $&held_top )
+alter vpark = 0
+alter vrb = $&supply
+foreach index 1 2
+  alter vheld = $held[$index]
+  op
+  let read_level = v(out)
+  echo "buffer reading b at $levels[$index], output at $&read_level V"
+  alter vp_buffer acmag = 1
+  ac dec 50 0.1 10g
+  wrdata loop_voltage_buffer_read_$levels[$index] v(lo_buffer) v(li_buffer)
+  alter vp_buffer acmag = 0
+  alter ip_buffer acmag = 1
+  ac dec 50 0.1 10g
+  wrdata loop_current_buffer_read_$levels[$index] i(vp_buffer)
+  alter ip_buffer acmag = 0
+end
+alter vrb = 0
+alter vpark = $&supply
 
 * preamplifier at half and full peak current, 50 ua and 500 ua at full scale
 set points = ( half_2pc full_2pc rest_20pc half_20pc full_20pc )

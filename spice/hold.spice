@@ -16,7 +16,7 @@ xml2 x dn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ 
 * output buffer, second stage
 xmo1 out x vss vss sg13_lv_nmos w=24u l=1u ng=4 ad=7.2p as=7.2p pd=48.6u ps=48.6u $ 6x the load unit for zero systematic offset
 xmo2 out vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=20 ad=36p as=36p pd=240.6u ps=240.6u $ 180 ua source, low vsd for the top of the range
-xrz x zc vss rppd w=1u l=4u $ about 1 kohm, pushes the miller zero into the lhp
+xrz x zc vss rppd w=1u l=6u $ about 1.6 kohm, puts the miller zero near the output pole
 xcc zc out cap_cmim w=25.8u l=25.8u $ 1 pf miller capacitor
 
 * vtrk buffer
@@ -50,9 +50,9 @@ xsbi in bi tb_i_n tb_i_p vdd vss hold_gate
 
 * reading and park
 xsra1 av fb ra_n ra_p vdd vss hold_gate_long
-xsra2 ai loop_in ra_n ra_p vdd vss hold_gate
+xsra2 ai loop_in ra_n ra_p vdd vss hold_gate_read
 xsrb1 bv fb rb_n rb_p vdd vss hold_gate_long
-xsrb2 bi loop_in rb_n rb_p vdd vss hold_gate
+xsrb2 bi loop_in rb_n rb_p vdd vss hold_gate_read
 xspk fb loop_in park_n park_p vdd vss hold_gate_long
 
 * fb holds its level through the open-loop clocks. Its charge at the read make adds to the held
@@ -80,6 +80,14 @@ xp2 ctl_n ctl_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u p
 .subckt hold_gate a b gn gp vdd vss
 xn a gn b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ about 1 kohm at mid range
 xp a gp b vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ carries the top of the range
+.ends
+
+.subckt hold_gate_read a b gn gp vdd vss
+* output side of a read. Its resistance with the hold capacitor and fb is a pole in the buffer loop,
+* and at mid range at 1.08 V both devices are nearly off, so it is wide. Its charge goes to the
+* driven output, not into the held charge.
+xn a gn b vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=4.8p as=4.8p pd=32.6u ps=32.6u $ 8 times hold_gate
+xp a gp b vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u $ 8 times hold_gate
 .ends
 
 .subckt hold_gate_long a b gn gp vdd vss

@@ -155,11 +155,13 @@ def test_command_fails_without_files(tmp_path, monkeypatch):
     assert margin.main([]) == 1
 
 
-def all_loop_files(folder, preamp_poles):
-    """Every loop at two well-separated poles, the preamplifier's points at the poles given by name."""
+def all_loop_files(folder, preamp_poles, buffer_poles=None):
+    """Every loop and buffer read at two well-separated poles, the points given by name at theirs."""
     for loop in margin.LOOPS:
         unilateral_files(folder, 100, [1e3, 1e7], name=loop)
-    for point, poles in preamp_poles.items():
+    for level in margin.BUFFER_READS:
+        unilateral_files(folder, 100, [1e3, 1e7], name=f"buffer_read_{level}")
+    for point, poles in dict(preamp_poles, **(buffer_poles or {})).items():
         unilateral_files(folder, 100, poles, name=point)
 
 
@@ -189,3 +191,27 @@ def test_missing_preamp_point_fails(tmp_path, monkeypatch):
         margin.margins(str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert margin.main([]) == 1
+
+
+BUFFER_NAMES = ["buffer"] + [f"buffer_read_{level}" for level in margin.BUFFER_READS]
+
+
+@pytest.mark.parametrize("worst", BUFFER_NAMES)
+def test_buffer_margin_is_the_worst_of_parked_and_reading(tmp_path, worst):
+    poles = {name: [1e3, 1e7] for name in BUFFER_NAMES}
+    poles[worst] = [1e3, 1e5]
+    all_loop_files(tmp_path, {name: [1e3, 1e7] for name in PREAMP_NAMES}, poles)
+    figures = margin.margins(str(tmp_path))
+    low, high = expected(100, [1e3, 1e5]), expected(100, [1e3, 1e7])
+    assert figures["pm_buffer_deg"] == pytest.approx(low, abs=0.5)
+    for name in BUFFER_NAMES:
+        key = "pm_buffer_parked_deg" if name == "buffer" else f"pm_{name}_deg"
+        assert figures[key] == pytest.approx(low if name == worst else high, abs=0.5)
+
+
+def test_missing_buffer_read_fails(tmp_path):
+    all_loop_files(tmp_path, {name: [1e3, 1e7] for name in PREAMP_NAMES})
+    margin.margins(str(tmp_path))
+    (tmp_path / "loop_voltage_buffer_read_top").unlink()
+    with pytest.raises(readout.ReadoutError):
+        margin.margins(str(tmp_path))

@@ -10,6 +10,8 @@ import readout  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.2
 STEP = 1e-9
+READ_LEAD = 40e-9       # s from the read switches closing to the valid toggle
+RING_DECAY = 10e-9      # s, decay of a read that has not settled by its toggle
 
 
 def exponential(start, charge, now):
@@ -29,6 +31,7 @@ class Waves:
         self.peaks = {}           # start -> peak delay
         self.drift = 0.0          # V/s on the output after the last toggle
         self.open_slew = 0.0      # V/s on the output while the buffer is open loop
+        self.unsettled = {}       # toggle time -> distance from the held level at the toggle
 
     def baseline(self, time, capacitor, level):
         self.toggles.append((time, capacitor, level))
@@ -47,6 +50,8 @@ class Waves:
             grid.update(start + step * STEP for step in range(-50, 2000))
         for toggle, _, _ in self.toggles:
             grid.update(toggle - 60e-9 + step * STEP for step in range(0, 21))
+            grid.update((toggle - READ_LEAD - 1e-12, toggle - 1e-12))
+            grid.update(toggle + step * STEP for step in range(0, 50))
         for time in sorted(grid):
             active = [reset for reset in self.resets if reset <= time]
             rst_n = VDD if active and time >= active[-1] + 5e-6 else 0.0
@@ -63,9 +68,12 @@ class Waves:
             passed = [toggle for toggle in toggles if toggle[0] <= time]
             valid = VDD * (len(passed) % 2)
             selected = VDD * passed[-1][1] if passed else 0.0
-            out = passed[-1][2] if passed else 0.3
-            if passed and passed[-1] is toggles[-1]:
-                out += self.drift * (time - passed[-1][0])
+            made = [toggle for toggle in toggles if toggle[0] - READ_LEAD <= time]
+            out = made[-1][2] if made else 0.3
+            if made:
+                out += self.unsettled.get(made[-1][0], 0.0) * math.exp(-(time - made[-1][0]) / RING_DECAY)
+            if made and made[-1] is toggles[-1]:
+                out += self.drift * max(0.0, time - made[-1][0])
             for toggle, _, _ in toggles:
                 if toggle - 60e-9 <= time < toggle - 40e-9:
                     out += self.open_slew * (time - (toggle - 60e-9))
