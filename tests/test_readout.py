@@ -31,7 +31,7 @@ class Waves:
         self.peaks = {}           # start -> peak delay
         self.drift = 0.0          # V/s on the output after the last toggle
         self.open_slew = 0.0      # V/s on the output while the buffer is open loop
-        self.unsettled = {}       # toggle time -> distance from the held level at the toggle
+        self.unsettled = {}       # toggle time in ns -> distance from the held level at the toggle
 
     def baseline(self, time, capacitor, level):
         self.toggles.append((time, capacitor, level))
@@ -71,7 +71,7 @@ class Waves:
             made = [toggle for toggle in toggles if toggle[0] - READ_LEAD <= time]
             out = made[-1][2] if made else 0.3
             if made:
-                out += self.unsettled.get(made[-1][0], 0.0) * math.exp(-(time - made[-1][0]) / RING_DECAY)
+                out += self.unsettled.get(round(made[-1][0] * 1e9), 0.0) * math.exp(-(time - made[-1][0]) / RING_DECAY)
             if made and made[-1] is toggles[-1]:
                 out += self.drift * max(0.0, time - made[-1][0])
             for toggle, _, _ in toggles:
@@ -330,3 +330,40 @@ def test_peak_with_a_repeated_time_point():
     data["time"].insert(index, data["time"][index])
     data["shaper"].insert(index, data["shaper"][index])
     assert readout.peak_time(data, start) == pytest.approx(283e-9, abs=1e-9)
+
+
+def test_settled_reads_give_no_settling_figure(tmp_path):
+    assert readout.channel(burst(0.25e12).write(tmp_path))["read_settling_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_read_still_settling_at_its_toggle(tmp_path):
+    waves = burst(0.25e12)
+    waves.unsettled[14500] = 0.002
+    data = waves.write(tmp_path)
+    assert readout.channel(data)["read_settling_mv"] == pytest.approx(2, abs=0.05)
+    # the level is the one at the toggle, on the capacitor that selected names after it
+    assert [read["capacitor"] for read in readout.reads(data)] == [0, 1, 0, 1, 0]
+    amplitudes = [result["amplitude"] for result in readout.amplitudes(data)]
+    assert amplitudes == pytest.approx([0.25, 0.127, 0.375], abs=2e-4)
+
+
+@pytest.mark.parametrize("first, last", [(0.003, -0.001), (-0.001, 0.003), (-0.004, 0.001)])
+def test_read_settling_picks_the_worst_read(tmp_path, first, last):
+    waves = burst(0.25e12)
+    waves.unsettled[12500] = first
+    waves.unsettled[16500] = last
+    worst = 1e3 * max(abs(first), abs(last))
+    assert readout.channel(waves.write(tmp_path))["read_settling_mv"] == pytest.approx(worst, abs=0.05)
+
+
+def test_read_settling_needs_a_read(tmp_path):
+    waves = burst(0.25e12)
+    waves.toggles = []
+    with pytest.raises(readout.ReadoutError):
+        readout.read_settling_mv(waves.write(tmp_path))
+
+
+def test_read_settling_of_an_output_not_a_number_fails():
+    data = readout.load(os.path.join(CASES, "read_not_a_number.txt"))
+    with pytest.raises(readout.ReadoutError):
+        readout.read_settling_mv(data)
