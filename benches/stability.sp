@@ -17,7 +17,8 @@ vreturn vreturn 0 {vri_fraction*vdd - signal*(1-0.9*range_select)*10k}
 * held charge of capacitor b
 * The bench has no held charge, so 10 Mohm in series with a source across capacitor b sets its plates
 * for the reading case. Their corner, 8 kHz with 2 pF, is far below the buffer's crossing. A gigaohm
-* would not do, because the plates' switch gates leak up to 0.5 nA at fast_cold.
+* would not do, because the gate of the closed fb-side read switch leaks about 0.5 nA into the plates
+* at fast_cold.
 rheld xcore.xhold.bv held_plate 10meg
 vheld xcore.xhold.bi held_plate 0
 .csparam supply={vdd}
