@@ -69,6 +69,42 @@ Hold and comparator
   from vtrk. Every switch on Av, Bv and the buffer input is L = 0.5 um.
 - The comparator's first delay was 64 ns with 4 um loads and a full-current gain stage. Shorter
   loads, a half-current gain stage and a 30 uA tail give 22 to 28 ns.
+- A read near mid supply rang. On the channel bench at slow_cold (`signoff sim` on commit fcbc3ba,
+  extracted preamplifier and integrator, every other block schematic) the 1 pC read, a step of
+  228 mV to 0.52 V, overshot by 66 mV and rang at about 29 MHz. The output was 7.6 mV off its final
+  level at the valid toggle and 12.5 mV off 9 ns later. The output-side read switch was a minimum
+  transmission gate, and near mid supply at 1.08 V both of its devices are nearly off. Its
+  resistance in series with the hold capacitor, against the 200 fF on fb, put a pole near the
+  buffer's crossing. A deck of the bias and hold alone (schematic, ideal supply) gave 62 degrees
+  parked and 61 degrees reading at the top of the range, but 28 degrees reading with the output at
+  0.53 V. That switch is now eight times wider, which costs nothing in the held charge because its
+  charge goes to the driven output, and the Miller resistor is 1.6 kohm instead of 1.0 kohm. The
+  stability bench took the buffer only parked and did not see this. It now also takes it reading a
+  capacitor at mid supply and at the top of the held range, and the whole-channel benches read
+  the output at the valid toggle.
+- On the same hold-alone deck, output-side switches two, four and eight times wider left 39, 48
+  and 55 degrees at 0.53 V with the old Miller resistor. A fb-side switch four times wider added
+  2 degrees and half the 200 fF on fb added 3. A 2.1 kohm Miller resistor reached 68 degrees but left
+  a slow tail, 0.99 mV at the valid toggle after a 0.55 V read, against 0.68 mV with 1.6 kohm.
+- With the fix (commit 59bdef3) the stability bench (`signoff sim`, schematic hold, extracted
+  preamplifier and integrator) gives the margins below, and the channel bench's reads are within 0.19 mV (slow_cold),
+  0.22 mV (slow_hot), 0.24 mV (typical) and 0.34 mV (fast_cold) of their final level at the valid
+  toggle.
+
+  ========== ====== ====================== ============================
+  corner     parked reading at mid supply reading at the top of range
+  ========== ====== ====================== ============================
+  typical    65.1   66.3                   66.7
+  slow_cold  69.0   62.0                   70.0
+  slow_hot   63.2   62.8                   65.1
+  fast_cold  63.4   65.5                   65.4
+  ========== ====== ====================== ============================
+
+- The wide switch breaks one clock before park closes, and its charge reaches fb through the
+  released capacitor while the fb-side switch still conducts. On the channel bench at slow_cold the
+  output moved by 78 mV in that open clock after the 0.52 V read was released, and open_loop_mv rose
+  from 27 to 87 mV. On the hold-alone deck the release of a 0.55 V read moved it by 117 mV, where it
+  had moved by 25 mV. Park brings it back within its clock.
 
 Channel benches
 ---------------
