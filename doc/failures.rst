@@ -89,7 +89,10 @@ Hold and comparator
 - With the fix (commit 59bdef3) the stability bench (`signoff sim`, schematic hold, extracted
   preamplifier and integrator) gives the margins below, and the channel bench's reads are within 0.19 mV (slow_cold),
   0.22 mV (slow_hot), 0.24 mV (typical) and 0.34 mV (fast_cold) of their final level at the valid
-  toggle.
+  toggle. On the transfer bench the full-scale reads are within 0.50 mV (fast_cold), and the worst
+  read is the first baseline after the range change, 0.70 to 0.83 mV off at the four corners. About
+  half of that is a supply glitch at the valid edge, and the rest comes from the released capacitor,
+  which dumps a full-scale charge into vtrk when it starts tracking 80 ns before valid.
 
   ========== ====== ====================== ============================
   corner     parked reading at mid supply reading at the top of range
