@@ -22,8 +22,10 @@ vreturn vreturn 0 {vri_fraction*vdd - signal*(1-0.9*range_select)*10k}
 rheld xcore.xhold.bv held_plate 10meg
 vheld xcore.xhold.bi held_plate 0
 .csparam supply={vdd}
+* vbl sits at 0.265 of vdd, so the top of the range, vbl + 0.55 V, stays under vdd - 0.15 V at every
+* corner, and the middle level puts the output at mid supply, where both devices of the output-side
+* read switch are weakest
 .csparam held_top=0.55
-* output at mid supply, where both devices of the output-side read switch are weakest
 .csparam held_mid={0.235*vdd}
 
 * the default solver lost the operating point at two signal points of the locked and crossed corners,
