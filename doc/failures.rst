@@ -81,7 +81,8 @@ Hold and comparator
   charge goes to the driven output, and the Miller resistor is 1.6 kohm instead of 1.0 kohm. The
   stability bench took the buffer only parked and did not see this. It now also takes it reading a
   capacitor at mid supply and at the top of the held range, and the whole-channel benches read
-  the output at the valid toggle.
+  the output at the valid toggle. On the old hold that bench gives 62.0 degrees parked, 27.4
+  reading at mid supply and 60.1 reading at the top at slow_cold.
 - On the same hold-alone deck, output-side switches two, four and eight times wider left 39, 48
   and 55 degrees at 0.53 V with the old Miller resistor. A fb-side switch four times wider added
   2 degrees and half the 200 fF on fb added 3. A 2.1 kohm Miller resistor reached 68 degrees but left
