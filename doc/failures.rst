@@ -87,6 +87,10 @@ Hold and comparator
   and 55 degrees at 0.53 V with the old Miller resistor. A fb-side switch four times wider added
   2 degrees and half the 200 fF on fb added 3. A 2.1 kohm Miller resistor reached 68 degrees but left
   a slow tail, 0.99 mV at the valid toggle after a 0.55 V read, against 0.68 mV with 1.6 kohm.
+  A 500 kohm and 1 pF filter between vbl and the buffer's reference gate took that figure to
+  0.13 mV, but the channel bench at fast_cold gave 0.46 mV with it against 0.34 mV without it. The
+  first stage's output moves with the held level, and its charge through the reference gate then
+  shifts the filtered reference, which recovers over 0.5 us. The filter was not kept.
 - With the fix (commit 59bdef3) the stability bench (`signoff sim`, schematic hold, extracted
   preamplifier and integrator) gives the margins below, and the channel bench's reads are within 0.19 mV (slow_cold),
   0.22 mV (slow_hot), 0.24 mV (typical) and 0.34 mV (fast_cold) of their final level at the valid
