@@ -10,6 +10,8 @@ import readout  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.2
 STEP = 1e-9
+READ_LEAD = 40e-9       # s from the read switches closing to the valid toggle
+RING_DECAY = 10e-9      # s, decay of a read that has not settled by its toggle
 
 
 def exponential(start, charge, now):
@@ -31,6 +33,7 @@ class Waves:
         self.open_slew = 0.0      # V/s on the output while the buffer is open loop
         self.range_moves = None   # times at which the range pin toggles, else it moves in each reset
         self.kick = 0.0           # V on the shaper for 2 ns from each hold, 140 ns before valid
+        self.unsettled = {}       # toggle time in ns -> distance from the held level at the toggle
 
     def baseline(self, time, capacitor, level):
         self.toggles.append((time, capacitor, level))
@@ -49,6 +52,8 @@ class Waves:
             grid.update(start + step * STEP for step in range(-50, 2000))
         for toggle, _, _ in self.toggles:
             grid.update(toggle - 60e-9 + step * STEP for step in range(0, 21))
+            grid.update((toggle - READ_LEAD - 1e-12, toggle - 1e-12))
+            grid.update(toggle + step * STEP for step in range(0, 50))
         for time in sorted(grid):
             active = [reset for reset in self.resets if reset <= time]
             rst_n = VDD if active and time >= active[-1] + 5e-6 else 0.0
@@ -69,9 +74,12 @@ class Waves:
             passed = [toggle for toggle in toggles if toggle[0] <= time]
             valid = VDD * (len(passed) % 2)
             selected = VDD * passed[-1][1] if passed else 0.0
-            out = passed[-1][2] if passed else 0.3
-            if passed and passed[-1] is toggles[-1]:
-                out += self.drift * (time - passed[-1][0])
+            made = [toggle for toggle in toggles if toggle[0] - READ_LEAD <= time]
+            out = made[-1][2] if made else 0.3
+            if made:
+                out += self.unsettled.get(round(made[-1][0] * 1e9), 0.0) * math.exp(-(time - made[-1][0]) / RING_DECAY)
+            if made and made[-1] is toggles[-1]:
+                out += self.drift * max(0.0, time - made[-1][0])
             for toggle, _, _ in toggles:
                 if toggle - 60e-9 <= time < toggle - 40e-9:
                     out += self.open_slew * (time - (toggle - 60e-9))
@@ -409,3 +417,40 @@ def test_phase_needs_two_held_events(tmp_path):
 def test_phase_command_fails_without_waves(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert readout.main(["phase"]) == 1
+
+
+def test_settled_reads_give_no_settling_figure(tmp_path):
+    assert readout.channel(burst(0.25e12).write(tmp_path))["read_settling_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_read_still_settling_at_its_toggle(tmp_path):
+    waves = burst(0.25e12)
+    waves.unsettled[14500] = 0.002
+    data = waves.write(tmp_path)
+    assert readout.channel(data)["read_settling_mv"] == pytest.approx(2, abs=0.05)
+    # the level is the one at the toggle, on the capacitor that selected names after it
+    assert [read["capacitor"] for read in readout.reads(data)] == [0, 1, 0, 1, 0]
+    amplitudes = [result["amplitude"] for result in readout.amplitudes(data)]
+    assert amplitudes == pytest.approx([0.25, 0.127, 0.375], abs=2e-4)
+
+
+@pytest.mark.parametrize("first, last", [(0.003, -0.001), (-0.001, 0.003), (-0.004, 0.001)])
+def test_read_settling_picks_the_worst_read(tmp_path, first, last):
+    waves = burst(0.25e12)
+    waves.unsettled[12500] = first
+    waves.unsettled[16500] = last
+    worst = 1e3 * max(abs(first), abs(last))
+    assert readout.channel(waves.write(tmp_path))["read_settling_mv"] == pytest.approx(worst, abs=0.05)
+
+
+def test_read_settling_needs_a_read(tmp_path):
+    waves = burst(0.25e12)
+    waves.toggles = []
+    with pytest.raises(readout.ReadoutError):
+        readout.read_settling_mv(waves.write(tmp_path))
+
+
+def test_read_settling_of_an_output_not_a_number_fails():
+    data = readout.load(os.path.join(CASES, "read_not_a_number.txt"))
+    with pytest.raises(readout.ReadoutError):
+        readout.read_settling_mv(data)
