@@ -114,8 +114,9 @@ C1 to C4 from the second.
        stays low, the servo never corrects it and the channel is dead until reset.
      - serious
      - quiet returns high when hit has stayed high for 5 us, so the servo can pull the baseline
-       back. A range change is followed by a reset.
-     - logic bench with a hit stuck high; the analog recovery is not simulated
+       back. A range change restarts the settling and both baselines (F6 below).
+     - logic bench with a hit stuck high and with range changes; the analog recovery from a stuck
+       hit is not simulated
 
 Review of the first cut
 -----------------------
@@ -139,11 +140,10 @@ of the changed plan.
        and the regulation loop crosses near the resonance of the detector and the 100 nH bonds.
        A 20 pC event rings the input at about 140 MHz.
      - serious
-     - Not fixed. Three attempts (damping, a soft clamp, a lead-lag with more regulator current)
-       are recorded in the design failures. The 2 pC range reaches 60 degrees with a clamp, but
-       no attempt held the 20 pC range and the input impedance together.
-     - stability bench at 0, 50 and 100% of the full-scale peak current in both ranges (row
-       pm_preamp, pending); fine-step transient at fast_cold recorded in the README
+     - Fixed with F1 below, after three attempts on the preamplifier alone that are recorded in
+       the design failures.
+     - stability bench at rest and at 12.5, 25, 50 and 100% of the full-scale peak current in both
+       ranges (row pm_preamp); ringing bench (row ringing_20pc)
    * - D2
      - Twelve typical mismatch samples put the servo's settled baseline 5.2 mV below to 6.3 mV
        above vbl, against 3 mV at 3 sigma for servo and comparator together.
@@ -227,3 +227,74 @@ of the changed plan.
      - serious
      - The margins are printed on the schematic outside CI.
      - make crossed
+
+Review of the corners and cores
+-------------------------------
+
+The channel with its drawn preamplifier and integrator was read again with its netlists, a
+clean-clone CI run, its waveforms and short runs of its own. Findings F1 to F6 come from that
+reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The chip had no supply decoupling, so the common-gate current returned through the 100 nH
+       bonds and the preamplifier loop crossed unity on their resonance. At fast_cold the loop
+       kept -239.4 degrees at full current in the 20 pC range, and a 20 pC event rang the input
+       131 mV peak to peak. With decoupling alone the loop still kept only 43.6 to 45.0 degrees at
+       12.5% of the 20 pC range's peak current, a point the bench did not take.
+     - serious
+     - 110 pF of PMOS gate behind 20 ohm of rppd between vdd and vss, drawn beside the input
+       devices in the preamplifier's layout, and a regulator of twice the current with a shorter
+       lead-zero resistor.
+     - stability bench at rest and at 12.5, 25, 50 and 100% of the peak current in both ranges
+       (row pm_preamp); ringing bench, a 20 pC event at 20 ps steps (row ringing_20pc)
+   * - F2
+     - Every whole-channel event came 15 ns after a clock edge, so no figure saw the phase. The
+       count of 9 clocks held a full-scale event 68 to 88 ns after the peak at fast_cold, where
+       10 ns of phase moved a 1 pC level by 2.3%. No fixed count meets 1% at both extreme corners.
+     - serious
+     - The hold count is set after every reset and range change from a replica of the shaper's
+       rppd and MIM timed in clocks (5 clocks at fast_cold, 7 at typical, 9 at the slow corners).
+       The benches spread their events over four phases of the clock.
+     - phase bench, one full-scale event at two phases 10 ns apart (row hold_phase); transfer
+       bench at four phases (rows inl_2pc, inl_20pc); ratio bench at two phases (row gain_ratio)
+   * - F3
+     - A read near mid supply rang. At slow_cold the output was 8.3 mV off its final level when
+       valid toggled, because the output-side read switch, a minimum transmission gate that is
+       nearly off at mid supply and 1.08 V, put a pole at the buffer's crossing. The stability
+       bench took the buffer only parked.
+     - serious
+     - The output-side read switches are eight times wider and the Miller resistor is 1.6 kohm.
+       The benches read the output at the valid toggle.
+     - stability bench reading a capacitor at mid supply and at the top of the held range (row
+       pm_buffer takes the worst); channel bench (row read_settling)
+   * - F4
+     - The diode units' common line, 0.3 um of metal3 over about 655 um, dropped up to 60 mV at
+       full scale in the 20 pC range, which the capacitance-only extraction hides.
+     - minor
+     - The line is 5.4 um wide with four risers from the common-gate drain, about 3.3 mV at full
+       scale.
+     - layout script; transfer bench INL of the 20 pC range
+   * - F5
+     - The preamplifier's own input impedance bench held the virtual ground at 0.425 of vdd, where
+       the channel holds it at vri, 0.575 of vdd.
+     - minor
+     - The bench uses vri's level.
+     - preamplifier configuration, row zin_2pc
+   * - F6
+     - A range change without reset left both baselines from the other range and the servo still
+       moving, so events were held 6 to 8% high. The sequencer did not see the range pin.
+     - serious
+     - The sequencer synchronises range with two flip-flops, and any change opens every switch that
+       must end open, closes park and A's tracking switches a clock later, and restarts the
+       settling and both baselines.
+     - logic bench, range changes in each direction during settling, an event and the baseline
+       holds; transfer and ratio benches change range with no reset
