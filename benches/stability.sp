@@ -49,9 +49,12 @@ foreach loop preamp integrator shaper buffer servo track
   alter ip_$loop acmag = 0
 end
 
-* buffer reading capacitor b at mid supply and at the top of the held range, then parked again
+* buffer reading capacitor b at mid supply and at the top of the held range, then parked again.
+* KLU lost the operating point at the top of the range at slow_cold, where the default solver
+* found it, so the reading case takes the default solver.
 set levels = ( mid top )
 set held = ( $&held_mid $&held_top )
+option sparse
 alter vpark = 0
 alter vrb = $&supply
 foreach index 1 2
@@ -70,6 +73,7 @@ foreach index 1 2
 end
 alter vrb = 0
 alter vpark = $&supply
+option klu
 
 * preamplifier at an eighth, a quarter, half and all of the peak current, 50 ua and 500 ua at full
 * scale. The margin is least between an eighth and a quarter, where the input pole has come up to the

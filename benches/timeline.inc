@@ -1,6 +1,6 @@
 * start-up of the whole-channel benches
 * settle_clocks must equal the sequencer's SETTLE_CYCLES. The two empty holds take 48 clocks after
-* it, and 0.5 us is kept in hand for a hit that restarts the count after a range change.
+* it, and 0.5 us is kept in hand for a hit that restarts the count.
 * t_ready, and t_ready2 of the two-range decks, lie 15 ns after a rising clock edge, so a deck
 * sets an event's phase by adding 5, 10 or 15 ns for phases of 0, 5 and 10 ns.
 .param settle_clocks=140

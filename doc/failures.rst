@@ -121,6 +121,13 @@ Hold and comparator
   output moved by 78 mV in that open clock after the 0.52 V read was released, and open_loop_mv rose
   from 27 to 87 mV. On the hold-alone deck the release of a 0.55 V read moved it by 117 mV, where it
   had moved by 25 mV. Park brings it back within its clock.
+- The first clean-clone run with the reading case (commit 6d5ac25) found no operating point for
+  the stability bench's buffer read at the top of the range at slow_cold, where the earlier
+  single-block runs had found one. KLU failed there with the output at 0.84 V and converged at
+  0.83 and 0.85 V (ngspice on the run folder's deck), and the default solver converged at 0.84 V.
+  The reading case now takes the default solver and the preamplifier's points keep KLU. The bench
+  then converged at the four locked corners (`signoff sim` of the stability bench, commit 6d5ac25
+  with that change).
 
 Channel benches
 ---------------
@@ -464,6 +471,15 @@ preamplifier and integrator and every other block schematic.
   read switches on the clock that found the change and closed park one clock later. In the read
   gap of a swap the buffer was then open for two clocks, which the logic bench flagged. Park now
   closes at once when no capacitor is read.
+- The first clean-clone run with the range change and no reset (commit 6d5ac25) lost both 20 pC
+  range events of one ratio run, fast_cold sample 3, which printed a ratio of 0. After the change
+  the baseline step and the tail of the 1.5 pC event 1 us earlier lifted the shaper output to
+  about 368 mV for 0.5 to 1 us, against a threshold near 362.5 mV, so hit restarted the settling
+  and the first baseline read came 4.27 us after the change instead of 3.53 us. Every other run
+  of the 32 read it within 3.69 us. The decks had kept only 0.5 us in hand, so the 1 pC event
+  came before the channel was ready. The two-range decks now keep 1 us more in hand after a range
+  change, which costs about 13 s of CPU a run.
+
 
 CI time
 -------
