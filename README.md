@@ -7,17 +7,20 @@ by a static pin. A regulated-cascode common-gate input keeps the anode at a low 
 conveys its current through a PMOS mirror of ratio 1 or 1/10 into a charge integrator. A CR-RC
 shaper with pole-zero cancellation makes a unipolar pulse, a slow servo holds its baseline on vbl,
 and a comparator and a clocked sequencer sample the peak onto one of two hold capacitors, which a
-buffer drives off the channel while the other waits for the next event.
+buffer drives off the channel while the other waits for the next event. The channel carries its
+own damped supply decoupling beside the input. After every reset and range change the sequencer
+times a replica of the shaper's rppd and MIM in clocks and sets the hold instant from it, so the
+hold follows the shaper's peak over the process and temperature corners.
 
 ```
                                              +--- baseline servo <-------------+ quiet, fast
                                              |    (+-1.5 uA into vg)           |
  in --[preamp: RGC, mirror 1 or 1/10]--vg--[integrator 6 pF || 50k]--io--[shaper CR-RC]--so--+
          ^ range                                                                      |       |
- iref --[bias]--> every block, vri, vbl                              [comparator]<--thr       |
+ iref --[bias]--> every block, vri, vbl      vdd --[decoupling]-- vss  [comparator]<--thr       |
                                                                           | hit               |
- clk, rst_n ------------------------------> [sequencer] <-----------------+                   |
-                                                 | switch controls, valid, selected            |
+ clk, rst_n, range -----------------------> [sequencer] <-----------------+                   |
+                           [replica RC] <------> | switch controls, valid, selected            |
                                                  v                                             |
                                       [hold: 2 x 2 pF, vtrk buffer, park, output buffer] <-----+
                                                  |
@@ -26,71 +29,82 @@ buffer drives off the channel while the other waits for the next event.
 
 ## Results
 
-The preamplifier and integrator are simulated from their extracted layouts (capacitance only,
-parallel fingers merged), and every other block from its schematic with estimated wire loads.
-The figures come from `bash .ci/run` in a clean clone of commit 797503f, where
-`signoff run signoff/channel.toml` ended SIGNOFF OPEN: every failure is on the pending list.
-A run writes its full table to `build/signoff/channel/spec/table.md`.
+The preamplifier (with the supply decoupling) and the integrator are simulated from their
+extracted layouts (capacitance only, parallel fingers merged), and every other block from its
+schematic with estimated wire loads. The figures come from `bash .ci/run` in a clean clone of
+commit a955fd2, where `signoff run signoff/channel.toml` ended SIGNOFF OPEN: every failure is on
+the pending list. A run writes its full table to `build/signoff/channel/spec/table.md`.
 
 | row | limit | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| gain, 2 pC range (mV/pC) | 200 to 300 | 254.3 | 234.7 | 229.2 | 267.7 |
-| gain ratio, 20 pC over 2 pC, 8 samples | 0.095 to 0.105 | 0.0995 to 0.1017 | 0.1011 to 0.1026 | 0.1018 to 0.1023 | 0.1021 to 0.1032 |
-| INL, 2 pC range (% FS) | at most 2.5 | 0.29 | 0.95 | 0.39 | 1.38 |
-| INL, 20 pC range (% FS) | at most 2.5 | 0.58 | 1.02 | 0.27 | 0.73 |
-| ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.12 | 2.20 | 2.42 | 1.91 |
-| Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 178 / 174 | 163 / 157 | 228 / 224 | 150 / 147 |
-| peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 282.5 / 263.1 | 322.0 / 304.0 | 336.3 / 317.1 | 237.7 / 222.1 |
-| held error of a burst (%) | at most 20 | 2.8 | 9.4 | 9.7 | 3.3 |
-| phase margin, preamplifier with detector, worst of six currents (deg) | at least 45 | -221.2 | -210.4 | -42.1 | -239.4 |
-| phase margin, preamplifier at rest, 2 pC / 20 pC range (deg) | | 48.8 / 48.6 | 46.1 / 45.6 | 51.8 / 51.3 | 47.5 / 47.6 |
-| phase margin, preamplifier at full current, 2 pC range (deg) | | 30.9 | 33.0 | 37.5 | 25.9 |
-| phase margin, integrator (deg) | at least 45 | 71.6 | 72.9 | 76.0 | 68.4 |
-| phase margin, shaper (deg) | at least 45 | 64.5 | 67.4 | 72.9 | 58.3 |
-| phase margin, hold buffer parked, 2 pF (deg) | at least 45 | 58.7 | 62.0 | 57.1 | 57.2 |
+| gain, 2 pC range (mV/pC) | 200 to 300 | 256.3 | 234.0 | 228.5 | 284.0 |
+| gain ratio, 20 pC over 2 pC, 8 samples | 0.095 to 0.105 | 0.1012 to 0.1023 | 0.1014 to 0.1027 | 0.1014 to 0.1028 | 0.1016 to 0.1026 |
+| INL, 2 pC range (% FS) | at most 2.5 | 0.25 | 0.91 | 0.31 | 0.19 |
+| INL, 20 pC range (% FS) | at most 2.5 | 0.28 | 0.77 | 0.34 | 0.34 |
+| ENC, 2 pC range (fC rms) | at most 3 (stretch 2) | 2.12 | 2.20 | 2.41 | 1.91 |
+| Zin up to 10 MHz, 2 pC / 20 pC range (ohm) | at most 300 | 190 / 188 | 177 / 173 | 249 / 246 | 156 / 154 |
+| peaking time, 2 pC / 20 pC range (ns) | 220 to 340 | 283.3 / 263.0 | 322.3 / 304.9 | 336.8 / 316.9 | 237.4 / 221.9 |
+| held error of a burst (%) | at most 20 | 2.2 | 9.6 | 9.6 | 13.4 |
+| phase margin, preamplifier with detector, worst of ten currents (deg) | at least 45 | 51.3 | 50.9 | 50.7 | 53.8 |
+| phase margin, preamplifier at full current, 2 pC range (deg) | | 54.0 | 54.9 | 54.7 | 55.4 |
+| phase margin, integrator (deg) | at least 45 | 71.8 | 72.8 | 75.6 | 69.4 |
+| phase margin, shaper (deg) | at least 45 | 64.0 | 66.9 | 72.2 | 58.6 |
+| phase margin, hold buffer, worst of parked and two reads (deg) | at least 45 | 66.6 | 62.6 | 63.0 | 65.4 |
 | phase margin, servo loop (deg) | at least 45 | 87.5 | 87.6 | 89.0 | 86.8 |
 | phase margin, vtrk buffer (deg) | at least 45 | 96.9 | 100.2 | 100.4 | 94.6 |
+| input extremes 30 to 130 ns after a 20 pC event | at most 4 | 0 | 0 | 0 | 2 |
+| held level change between phases 0 and 10 ns (%) | at most 1 | 0.12 | 0.14 | 0.29 | 0.37 |
+| output at valid against its final level (mV) | at most 1 | 0.20 | 0.16 | 0.45 | 0.31 |
 | threshold offset, nominal (mV) | -2.5 to 2.5 | 0.07 | 0.66 | 0.25 | -0.07 |
 | hysteresis (mV) | 3 to 4 | 3.62 | 3.38 | 3.44 | 3.67 |
-| droop over 10 us at 85 C (mV) | stretch, at most 5 | 1.28 | 0.53 | 0.53 | 5.71 |
-| supply power, analog channel (mW) | at most 2 for the whole channel | 1.23 | | | |
+| droop over 10 us at 85 C (mV) | stretch, at most 5 | 1.29 | 0.52 | 0.52 | 5.72 |
+| supply power, analog channel (mW) | at most 2 for the whole channel | 1.31 | | | |
+
+The rows on input extremes, the phase change and the output at valid are the project's own
+(signoff/channel.toml). The preamplifier's loop is taken at rest and at an eighth, a quarter, half and all of the full-scale
+peak current in each range (6.25 to 50 uA, 62.5 to 500 uA), and its least margin is at an eighth
+of the 20 pC range at every corner. The hold buffer is taken parked and reading a capacitor with
+the output at mid supply and at vbl + 0.55 V. The burst's held error at fast_cold is mostly gain,
+because that corner holds 284 mV/pC against the nominal 250. The phase bench puts the hold 3.6
+and -5.5 ns from the shaper's peak at fast_cold, 0.9 and 10.8 ns at typical, 1.5 and 11.4 ns at
+slow_cold and 7.7 and -3.3 ns at slow_hot, for its events at phases 0 and 10 ns.
 
 At typical the threshold bench takes 30 fixed-seed mismatch samples: the threshold offset's
 mean plus and minus 3 sigma lies within -2.32 and 2.03 mV, and the hysteresis ranges from 3.28 to
-3.82 mV. The whole .ci/run took 21.6 minutes on 8 cores (157 minutes of CPU), and the table
+3.82 mV. The whole .ci/run took 19.4 minutes on 8 cores (135 minutes of CPU), and the table
 below gives each bench's wall time per run with eight runs sharing the cores (from the run
-folders' file times).
+folders' file times). Each run uses one thread, so this is close to its CPU time.
 
 | bench | runs | time per run (s) |
 |---|---|---|
-| transfer | 4 | 361 to 395 |
-| ratio | 32 | 144 to 188 |
-| droop | 4 | 157 to 175 |
-| channel | 4 | 132 to 146 |
-| power | 1 | 103 |
-| stability | 4 | 70 to 83 |
-| noise | 4 | 32 to 46 |
-| threshold | 34 | 12 to 29 |
-| zin | 4 | 5 to 13 |
-
-A second clean-clone run, of commit 31b1efe, whose decks differ only in shared lines moved into
-include files, gave the same figures and took 28.0 minutes (206 minutes of CPU) on the same machine. Every bench ran about 30% slower there, the
-unchanged noise and stability benches too, and a transfer run took 428 to 469 s.
+| transfer | 4 | 266 to 287 |
+| ratio | 32 | 127 to 165 |
+| phase | 4 | 107 to 124 |
+| droop | 4 | 112 to 121 |
+| channel | 4 | 87 to 96 |
+| stability | 4 | 72 to 96 |
+| power | 1 | 80 |
+| noise | 4 | 21 to 32 |
+| ringing | 4 | 15 to 21 |
+| threshold | 34 | 7 to 19 |
+| zin | 4 | 5 to 7 |
 
 The transfer bench's events are 2 us apart, except that the 5% and 10% events are followed 1.5 us
-later, to keep the run under 8 minutes. Each event sits on the tail of the one before it, by up to
-2.1 mV before the 25% event and 2.7 mV before the full-scale event (slow_hot, same run), and the
-INL figures include it.
+later, and they fall at phases of 0, 5, 10 and 15 ns after a rising clock edge in turn. Each event
+sits on the tail of the one before it, by up to 2.1 mV before the 25% event and 2.7 mV before the
+full-scale event (slow_hot, clean-clone run of 797503f), and the INL figures include it. The
+transfer and ratio benches change range with no reset, and the ratio bench takes the two events
+of each range at phases 10 ns apart.
 
 The comparator's input pair couples the rising pulse into thr. With the benches' 10 kohm
 threshold source, thr rises by 1 to 2 mV where a 5% event crosses it and by about 10 mV during a
 1.5 pC pulse (the ratio decks of commit b9c7cca rerun at slow_cold and slow_hot, extracted
 preamplifier and integrator), so thr should be driven from a stiffer or decoupled source.
 
-A 20 pC event at fast_cold with a 20 ps step rings at the input at about 130 MHz, 196 mV peak to
-peak, for about 80 ns, with gear and with trapezoidal integration (a preamplifier deck with the
-detector, the bonds and the integrator as load, schematic). The preamplifier's loop is unstable
-at full current in the 20 pC range, and the attempts to fix it are in doc/failures.rst.
+The ringing bench takes the bias, the extracted preamplifier, the integrator and the shaper with
+the detector and the bonds at 20 ps steps. A 20 pC event in the 20 pC range leaves no input
+extreme from 30 to 130 ns after it at three corners and one overshoot of 0.3 mV at fast_cold. The
+attempts on the way are in doc/failures.rst.
 
 Every row still unmet, and every part of the specification not built yet, is listed with its
 reason in `signoff/pending`, which CI prints.
@@ -100,9 +114,12 @@ reason in `signoff/pending`, which CI prints.
 The preamplifier and integrator are drawn by Magic Tcl scripts from the kit's device generators
 (`make layout`, GDS under build/layout). Both pass the kit's DRC and an LVS match in their own
 sign-off configurations (signoff/preamp.toml, signoff/integrator.toml), and every channel bench
-simulates their extracted netlists with parallel fingers merged (57 MOS, 37 rppd and 13 MIM
-devices in the preamplifier, 21 MOS, 8 rppd and 11 MIM devices in the integrator). The pictures
-are made by `make pictures`.
+simulates their extracted netlists with parallel fingers merged (58 MOS, 38 rppd and 13 MIM
+devices in the preamplifier, 21 MOS, 8 rppd and 11 MIM devices in the integrator). The
+preamplifier's layout carries the channel's supply decoupling, 110 pF of PMOS gate behind 20 ohm
+of rppd in about 99 by 190 um beside the input devices, and its mirror's common diode line is
+5.4 um of metal3, which drops about 3.3 mV at full scale in the 20 pC range. The pictures are made
+by `make pictures`.
 
 ![preamplifier](doc/preamp_layout.png)
 
@@ -134,35 +151,52 @@ margins of the preamplifier and integrator schematics at every corner (doc/cross
 | pin | direction | use |
 |---|---|---|
 | in | analog in | detector anode, current drawn out of the pin |
-| range | static digital | 0 for the 2 pC range, 1 for the 20 pC range; reset after a change |
+| range | digital in | 0 for the 2 pC range, 1 for the 20 pC range; a change needs no reset |
 | iref | current in | 10 uA reference |
 | thr | analog in | comparator threshold, vbl + 12.5 mV |
 | clk | digital in | 50 MHz, needed only while rst_n is high |
-| rst_n | digital in | low until at least 1 us after the supply is up, and for 1.5 us after a range change |
+| rst_n | digital in | low until at least 1 us after the supply is up |
 | out | analog out | held level, 2 pF load |
 | vbl | analog out | baseline reference for the threshold, no load |
 | hit, valid, selected | digital out | comparator output, a toggle per new held level, the capacitor read (0 = A) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The tracking capacitor's vtrk-side switch opens 9 clocks after the synchronised hit, which is
-after the shaper's peak in both ranges at every corner, and its input-side switch one clock later.
-Held amplitudes are taken against the level that the same capacitor held for its empty hold
-after reset. After reset the sequencer keeps the servo in its fast mode until 140 clocks (2.8 us)
-have passed without a hit seen on three clocks, then makes one empty hold on each capacitor. The
-count covers the fast mode's worst settling from either rail of the servo's capacitor, after a
-range change and after power-up, at the locked and crossed corners (sweeps/settling.sp). After a
-supply ramp of 1 us the preamplifier's input comes up 0.7 to 1.4 us later, and on the way the
-shaper output crosses the threshold for about 1.4 us. A hit while rst_n is low does nothing, and
-one after it restarts the count, so the channel is ready 8 to 9 us after the supply starts to
-rise whichever way rst_n is timed. The whole-channel benches with a 1 us ramp release rst_n 4 us
-after it. Every whole-channel bench starts its clock 95 ns before rst_n rises and stops it
-during the reset after a range change.
+The hold instant is counted from the synchronised hit. After every reset and range change the
+sequencer lets the replica (spice/replica.spice) discharge its MIM through its rppd to a third of
+the supply, counts that time in clocks, and takes (clocks - 12) / 8, limited to 4 to 11, as the
+number of clocks to the opening of the tracking capacitor's vtrk-side switch. That gives 5 clocks
+at fast_cold, 7 at typical and 9 at slow_cold and slow_hot, where the replica takes 1127 to
+1711 ns. The input-side switch opens one clock later, the other capacitor's read switches open and
+the park switch closes on the next clock, the park switch opens and the held capacitor's read
+switches close on the clock after that, and valid toggles and selected changes two clocks after
+that make. The output is to be read when valid toggles, and it is then within 1 mV of its final
+level (row read_settling). Held amplitudes are taken against the level that the same capacitor
+held for its empty hold after reset or after the last range change.
+
+After reset the sequencer keeps the servo in its fast mode until 140 clocks (2.8 us) have passed
+without a hit seen on three clocks, then makes one empty hold on each capacitor. The count covers
+the fast mode's worst settling from either rail of the servo's capacitor, after a range change
+and after power-up, at the locked and crossed corners (sweeps/settling.sp). The replica is timed
+inside that count. After a supply ramp of 1 us the preamplifier's input comes up 0.7 to 1.4 us
+later, and on the way the shaper output crosses the threshold for about 1.4 us. A hit while rst_n
+is low does nothing, and one after it restarts the count, so the channel is ready 8 to 9 us after
+the supply starts to rise whichever way rst_n is timed. The whole-channel benches with a 1 us ramp
+release rst_n 4 us after it, and start their clock 95 ns before rst_n rises.
+
+A range change needs no reset. The sequencer synchronises range by two flip-flops like hit. On a
+change it opens every switch that must end open, closes the park switch and capacitor A's
+tracking switches one clock later, and then runs the settling count, the replica and both empty
+holds again, as after reset. When no hit restarts the count, valid toggles for the second empty
+hold about 4 us after the change, and the channel takes events from then on. The baseline step
+and the tail of an event shortly before the change can hold hit high for up to about 1 us after
+it, which restarts the count, so the two-range benches send their next event 5.3 us after the
+change.
 
 ## Files
 
 | path | contents |
 |---|---|
-| spice/ | one subcircuit a block, and channel.spice, which joins them |
+| spice/ | one subcircuit a block (the supply decoupling and the hold-count replica among them), and channel.spice, which joins them |
 | rtl/sequencer.sv | the hold sequencer |
 | tb/sequencer_tb.sv | the sequencer's self-checking testbench and reset test |
 | benches/ | ngspice decks of every bench and the scripts that read their results |
