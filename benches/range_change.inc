@@ -4,8 +4,3 @@
 * after the move, which restarts the count, so 1 us more is kept in hand than after reset.
 .param t_ready2={t_change + t_startup + 1u + 80n}
 vrange range 0 pwl(0 0 {t_change} 0 {t_change + 0.5n} {vdd})
-vreset rst_n 0 pwl(0 {vdd} {t_assert} {vdd} {t_assert + 0.5n} 0 {t_release} 0 {t_release + 0.5n} {vdd})
-
-* 50 MHz clock
-vclock clk_src 0 pulse(0 {vdd} {t_clock} 0.5n 0.5n 9.5n 20n)
-rclock clk_src clk 50

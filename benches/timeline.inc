@@ -20,3 +20,10 @@
 * Icarus applies an asynchronous reset only on an edge, so every deck drives rst_n high for its
 * first 10 ns and then asserts it
 .param t_assert=10n
+
+* reset once after power-up
+vreset rst_n 0 pwl(0 {vdd} {t_assert} {vdd} {t_assert + 0.5n} 0 {t_release} 0 {t_release + 0.5n} {vdd})
+
+* 50 MHz clock
+vclock clk_src 0 pulse(0 {vdd} {t_clock} 0.5n 0.5n 9.5n 20n)
+rclock clk_src clk 50
