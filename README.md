@@ -179,18 +179,21 @@ the fast mode's worst settling from either rail of the servo's capacitor, after 
 and after power-up, at the locked and crossed corners (sweeps/settling.sp). The replica is timed
 inside that count. After a supply ramp of 1 us the preamplifier's input comes up 0.7 to 1.4 us
 later, and on the way the shaper output crosses the threshold for about 1.4 us. A hit while rst_n
-is low does nothing, and one after it restarts the count, so the channel is ready 8 to 9 us after
-the supply starts to rise whichever way rst_n is timed. The whole-channel benches with a 1 us ramp
-release rst_n 4 us after it, and start their clock 95 ns before rst_n rises.
+is low does nothing, and one after it restarts the count, so the channel is ready at the second
+valid toggle after rst_n rises, at least 188 clocks after it. With a 1 us ramp and rst_n released
+4 us after it, as in the whole-channel benches, that is 8 to 9 us after the supply starts to rise.
+Those benches start their clock 95 ns before rst_n rises.
 
 A range change needs no reset. The sequencer synchronises range by two flip-flops like hit. On a
 change it opens every switch that must end open, closes the park switch and capacitor A's
 tracking switches one clock later, and then runs the settling count, the replica and both empty
 holds again, as after reset. When no hit restarts the count, valid toggles for the second empty
 hold about 4 us after the change, and the channel takes events from then on. The baseline step
-and the tail of an event shortly before the change can hold hit high for up to about 1 us after
-it, which restarts the count, so the two-range benches send their next event 5.3 us after the
-change.
+and the tail of an event shortly before the change can hold hit high after it, which restarts the
+count and delays that toggle for as long as hit stays high. The two-range benches change only
+from the 2 pC to the 20 pC range and send their next event 5.3 us after the change; that wait is
+no bound for the other direction or for other timings, so an event after a change must wait for
+the second valid toggle.
 
 ## Files
 
