@@ -181,19 +181,21 @@ inside that count. After a supply ramp of 1 us the preamplifier's input comes up
 later, and on the way the shaper output crosses the threshold for about 1.4 us. A hit while rst_n
 is low does nothing, and one after it restarts the count, so the channel is ready at the second
 valid toggle after rst_n rises, at least 188 clocks after it. With a 1 us ramp and rst_n released
-4 us after it, as in the whole-channel benches, that is 8 to 9 us after the supply starts to rise.
-Those benches start their clock 95 ns before rst_n rises.
+4 us after it, as in the whole-channel benches, which start their clock 95 ns before rst_n rises,
+the 188th clock edge comes 8.75 us after the supply starts to rise. That figure is the
+sequencer's count (rtl/sequencer.sv) on the benches' timeline (benches/timeline.inc), not a
+measurement of a run.
 
 A range change needs no reset. The sequencer synchronises range by two flip-flops like hit. On a
 change it opens every switch that must end open, closes the park switch and capacitor A's
 tracking switches one clock later, and then runs the settling count, the replica and both empty
 holds again, as after reset. When no hit restarts the count, valid toggles for the second empty
-hold about 4 us after the change, and the channel takes events from then on. The baseline step
-and the tail of an event shortly before the change can hold hit high after it, which restarts the
-count and delays that toggle for as long as hit stays high. The two-range benches change only
-from the 2 pC to the 20 pC range and send their next event 5.3 us after the change; that wait is
-no bound for the other direction or for other timings, so an event after a change must wait for
-the second valid toggle.
+hold on the 192nd clock edge after the change, 3.82 to 3.84 us after it by the same count, and
+the channel takes events from then on. The baseline step and the tail of an event shortly before
+the change can hold hit high after it, which restarts the count and delays that toggle for as
+long as hit stays high. The two-range benches change only from the 2 pC to the 20 pC range and
+send their next event 5.3 us after the change; that wait is no bound for the other direction or
+for other timings, so an event after a change must wait for the second valid toggle.
 
 ## Files
 
